@@ -1,0 +1,35 @@
+* gain: chain gain at 10 kHz, reference static, codes 000 and 111
+.param f_sig=10k exc_amp=0 ref_run=0 code=0 bw_on=1
+.include ../cells/lia.spice
+.include include/chain.inc
+
+.control
+save inp inn out vcm vdd
+op
+let vcm_v = v(vcm)
+let vsup = v(vdd)
+set vsupply = $&vsup
+echo "vcm_v = $&vcm_v"
+
+* code 000
+ac lin 1 10k 10k
+let h000 = (v(out) - v(vcm)) / (v(inp) - v(inn))
+let pin_uv = 40 * mag(v(inp) - v(inn))
+let gain_000_db = db(h000)
+let phase_000_deg = 180/pi * cph(h000)
+set gain000 = $&gain_000_db
+echo "pin_uv_per_40uv = $&pin_uv"
+echo "gain_000_db = $&gain_000_db"
+echo "phase_000_deg = $&phase_000_deg"
+
+* code 111
+alter vg2 dc = $vsupply
+alter vg1 dc = $vsupply
+alter vg0 dc = $vsupply
+ac lin 1 10k 10k
+let gain_111_db = db((v(out) - v(vcm)) / (v(inp) - v(inn)))
+let step_111_db = $gain000 - gain_111_db
+echo "gain_111_db = $&gain_111_db"
+echo "step_111_db = $&step_111_db"
+.endc
+.end

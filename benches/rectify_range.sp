@@ -1,0 +1,11 @@
+* rectify_range: averaged output at 5 kHz and 100 kHz, wide bandwidth
+.param f_sig=10k exc_amp=40u ref_run=0 code=0 bw_on=1
+.include ../cells/lia.spice
+.include include/chain.inc
+
+.control
+set freqs = ( 5k 100k )
+set exc_peak = 40u
+.endc
+.include include/rectify.ctl
+.end

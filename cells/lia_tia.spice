@@ -1,0 +1,70 @@
+* ============================================================================
+* lia_tia.spice  Two-stage Miller transimpedance amplifier
+* ============================================================================
+
+.subckt lia_tia vdd vss in out vcm ib
+
+* ----------------------------------------------------------------------------
+* Bias
+* ----------------------------------------------------------------------------
+
+XMPB   ib   ib   vdd  vdd  sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9   $ takes the 10 uA of ib, 2 uA per 4 um unit
+XMPT   nb   ib   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ one unit, 2 uA reference for the tail
+XMNB   nb   nb   vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ tail reference diode
+XMNT   tail nb   vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 2 uA tail, kept small so Cc stays small
+
+* ----------------------------------------------------------------------------
+* Input stage
+* ----------------------------------------------------------------------------
+
+XM1    md   in   tail vss  sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2   $ weak inversion, gm/I near 23
+XM2    x    vcm  tail vss  sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2   $ matched to XM1
+XM3    md   md   vdd  vdd  sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3   $ wide, so md sits high and XM1 stays saturated
+XM4    x    md   vdd  vdd  sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3   $ matched to XM3
+
+* ----------------------------------------------------------------------------
+* Output stage
+* ----------------------------------------------------------------------------
+
+XM5    out  x    vss  vss  sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3  $ common source, gm near 0.6 mS at 36 uA
+XM6    out  ib   vdd  vdd  sky130_fd_pr__pfet_01v8 w=72 l=1 nf=18 ad=20.9 as=20.9 pd=154.4 ps=154.4 $ 18 units, 36 uA fixed source
+
+* ----------------------------------------------------------------------------
+* Compensation
+* ----------------------------------------------------------------------------
+
+XRZ    x    z    vss  sky130_fd_pr__res_high_po_0p35 l=2.2          $ about 3 kOhm, moves the Miller zero into the left half plane
+XCC    z    out  sky130_fd_pr__cap_mim_m3_1 w=45 l=45        $ about 4 pF
+
+* ----------------------------------------------------------------------------
+* Feedback
+* ----------------------------------------------------------------------------
+
+XRF1   fb   f1   vss  sky130_fd_pr__res_high_po_0p35 l=24.15        $ four 25 kOhm sections, R_f = 100 kOhm
+XRF2   f1   f2   vss  sky130_fd_pr__res_high_po_0p35 l=24.15
+XRF3   f2   f3   vss  sky130_fd_pr__res_high_po_0p35 l=24.15
+XRF4   f3   in   vss  sky130_fd_pr__res_high_po_0p35 l=24.15
+XCF    in   fb   sky130_fd_pr__cap_mim_m3_1 w=22 l=22        $ about 1 pF, zero in the feedback factor for phase margin
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+
+cw_nb   nb   vss  2f
+cw_tail tail vss  2f
+cw_md   md   vss  2f
+cw_x    x    vss  5f
+cw_z    z    vss  2f
+cw_fb   fb   vss  5f
+cw_f1   f1   vss  2f
+cw_f2   f2   vss  2f
+cw_f3   f3   vss  2f
+
+* ----------------------------------------------------------------------------
+* Loop probes
+* ----------------------------------------------------------------------------
+
+vprobe_tia fb   out  dc 0 ac 0
+iprobe_tia out  vss  dc 0 ac 0
+
+.ends lia_tia

@@ -1,0 +1,173 @@
+* ============================================================================
+* lia_transconductor.spice  Rectifying FVF transconductor with gain code
+* ============================================================================
+
+.subckt lia_transconductor vdd vss inp inn ref gain2 gain1 gain0 iout vb ib
+
+* ----------------------------------------------------------------------------
+* Bias mirror
+* ----------------------------------------------------------------------------
+
+* diode for the sunk 10 uA
+XP0  ib   ib vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ W/L 10 keeps ib above 0.4 V at ss_cold
+
+XPR  vb   ib vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ copy of XP0 for the vb replica
+XPC  vcas ib vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ copy of XP0 for the cascode bias
+XPN  nbias ib vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ copy of XP0 into the NMOS diode
+
+XN0  nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ weak inversion, low V_DSAT
+XN1  pgate nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ stays saturated with pgate near 0.2 V at ss_cold
+
+* degenerated follower sources
+* The follower current sets V_GS of the input device, so its mismatch is
+* input offset. Source resistors cut the PMOS share by about four, and the
+* diode is fed from its own branch to keep the ib pin above 0.3 V.
+XRD  vdd  psd  vss sky130_fd_pr__res_high_po_2p85 l=220 $ 25 kOhm, 0.25 V at 10 uA, gm*R near 3
+XPD  pgate pgate psd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ 320 um2, gm/I near 13
+XRA  vdd  psa  vss sky130_fd_pr__res_high_po_2p85 l=220 $ matched to XRD, 0.08 % sigma
+XPA  xa   pgate psa vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ copy of XPD, sets the follower current
+XRB  vdd  psb  vss sky130_fd_pr__res_high_po_2p85 l=220 $ matched to XRD, 0.08 % sigma
+XPB  xb   pgate psb vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ copy of XPD, sets the follower current
+
+* ----------------------------------------------------------------------------
+* Flipped voltage followers
+* ----------------------------------------------------------------------------
+
+XM1A xa   inp  sa  vss sky130_fd_pr__nfet_01v8 w=80 l=5 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ 400 um2 for offset, gm/I near 20
+XM2A sa   ga   vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 160 um2, mirror reference matched to 0.35 %
+
+XM1B xb   inn  sb  vss sky130_fd_pr__nfet_01v8 w=80 l=5 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ 400 um2 for offset, gm/I near 20
+XM2B sb   gb   vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 160 um2, mirror reference matched to 0.35 %
+
+* ----------------------------------------------------------------------------
+* Degeneration array
+* ----------------------------------------------------------------------------
+
+* Every unit is two series triode devices with the middle on the centre tap,
+* so R_deg(D) is the half from one follower source to the centre.
+
+* always on
+XR0A sa   vdd  centre vss sky130_fd_pr__nfet_01v8 w=2.02 l=4 nf=1 ad=0.586 as=0.586 pd=4.62 ps=4.62 $ triode, 14.3 kOhm per half unit at tt
+XR0B sb   vdd  centre vss sky130_fd_pr__nfet_01v8 w=2.02 l=4 nf=1 ad=0.586 as=0.586 pd=4.62 ps=4.62 $ triode, 14.3 kOhm per half unit at tt
+
+* gain0 group, one unit
+XR1A sa   on0  centre vss sky130_fd_pr__nfet_01v8 w=2.02 l=4 nf=1 ad=0.586 as=0.586 pd=4.62 ps=4.62 $ equal unit
+XR1B sb   on0  centre vss sky130_fd_pr__nfet_01v8 w=2.02 l=4 nf=1 ad=0.586 as=0.586 pd=4.62 ps=4.62 $ equal unit
+
+* gain1 group, two units
+XR2A sa   on1  centre vss sky130_fd_pr__nfet_01v8 w=2.02 l=4 nf=1 ad=0.586 as=0.586 pd=4.62 ps=4.62 $ equal unit
+XR2B sb   on1  centre vss sky130_fd_pr__nfet_01v8 w=2.02 l=4 nf=1 ad=0.586 as=0.586 pd=4.62 ps=4.62 $ equal unit
+XR3A sa   on1  centre vss sky130_fd_pr__nfet_01v8 w=2.02 l=4 nf=1 ad=0.586 as=0.586 pd=4.62 ps=4.62 $ equal unit
+XR3B sb   on1  centre vss sky130_fd_pr__nfet_01v8 w=2.02 l=4 nf=1 ad=0.586 as=0.586 pd=4.62 ps=4.62 $ equal unit
+
+* gain2 group, four units
+XR4A sa   on2  centre vss sky130_fd_pr__nfet_01v8 w=2.02 l=4 nf=1 ad=0.586 as=0.586 pd=4.62 ps=4.62 $ equal unit
+XR4B sb   on2  centre vss sky130_fd_pr__nfet_01v8 w=2.02 l=4 nf=1 ad=0.586 as=0.586 pd=4.62 ps=4.62 $ equal unit
+XR5A sa   on2  centre vss sky130_fd_pr__nfet_01v8 w=2.02 l=4 nf=1 ad=0.586 as=0.586 pd=4.62 ps=4.62 $ equal unit
+XR5B sb   on2  centre vss sky130_fd_pr__nfet_01v8 w=2.02 l=4 nf=1 ad=0.586 as=0.586 pd=4.62 ps=4.62 $ equal unit
+XR6A sa   on2  centre vss sky130_fd_pr__nfet_01v8 w=2.02 l=4 nf=1 ad=0.586 as=0.586 pd=4.62 ps=4.62 $ equal unit
+XR6B sb   on2  centre vss sky130_fd_pr__nfet_01v8 w=2.02 l=4 nf=1 ad=0.586 as=0.586 pd=4.62 ps=4.62 $ equal unit
+XR7A sa   on2  centre vss sky130_fd_pr__nfet_01v8 w=2.02 l=4 nf=1 ad=0.586 as=0.586 pd=4.62 ps=4.62 $ equal unit
+XR7B sb   on2  centre vss sky130_fd_pr__nfet_01v8 w=2.02 l=4 nf=1 ad=0.586 as=0.586 pd=4.62 ps=4.62 $ equal unit
+
+* code inverters, a 1 turns the group off
+XG0P on0  gain0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static logic
+XG0N on0  gain0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static logic
+XG1P on1  gain1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static logic
+XG1N on1  gain1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static logic
+XG2P on2  gain2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static logic
+XG2N on2  gain2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static logic
+
+* ----------------------------------------------------------------------------
+* Gain-2 mirrors
+* ----------------------------------------------------------------------------
+
+XM3A1 da  ga   vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ copy of XM2A, own instance for matching
+XM3A2 da  ga   vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ copy of XM2A, own instance for matching
+XM3B1 db  gb   vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ copy of XM2B, own instance for matching
+XM3B2 db  gb   vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ copy of XM2B, own instance for matching
+
+* ----------------------------------------------------------------------------
+* Steered cascodes and flip mirror
+* ----------------------------------------------------------------------------
+
+* ref high sends side B to iout and side A to the flip mirror
+XC1  iout refh db  vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ wide for a small V_DSAT under the flip node
+XC2  flip refh da  vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ wide for a small V_DSAT under the flip node
+XC3  iout refl da  vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ wide for a small V_DSAT under the flip node
+XC4  flip refl db  vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ wide for a small V_DSAT under the flip node
+
+XPF1 flip flip vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ wide, flip node stays near 0.5 V at ss_cold
+XPF2 flip flip vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ wide, flip node stays near 0.5 V at ss_cold
+XPO1 iout flip vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ copy of XPF1, own instance for matching
+XPO2 iout flip vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ copy of XPF2, own instance for matching
+
+* ----------------------------------------------------------------------------
+* Cascode bias and vb replica
+* ----------------------------------------------------------------------------
+
+XCB  vcas vcas cbs vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ half of a cascode at half its current
+XRC  cbs  vss  vss sky130_fd_pr__res_high_po_0p69 l=60 $ 10 uA puts the mirror drains near 0.28 V
+XDC  vcas vss  sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF holds vcas while the gates switch
+
+XM1R vb   vb   sr  vss sky130_fd_pr__nfet_01v8 w=80 l=5 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ replica of XM1A at the same current
+XRS  sr   vss  vss sky130_fd_pr__res_high_po_0p69 l=85 $ 10 uA puts the follower sources near 0.4 V, mid window
+XDB  vb   vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF against high-pass settle charge
+
+* ----------------------------------------------------------------------------
+* Reference buffer
+* ----------------------------------------------------------------------------
+
+XI1P refn ref  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic inverter
+XI1N refn ref  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic inverter
+XI2P refp refn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic inverter
+XI2N refp refn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic inverter
+
+* The gates swing from vss to vcas through NMOS pull-ups, because a PMOS with
+* its source at vcas is below threshold. Strong pull-ups and weak pull-downs
+* make each edge rise before the other falls, so a mirror drain never floats.
+XUH  vcas refp refh vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast rise to vcas
+XDH  refh refn vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow fall for overlap
+XUL  vcas refn refl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast rise to vcas
+XDL  refl refp vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow fall for overlap
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+
+cw_nbias  nbias  vss 2f
+cw_pgate  pgate  vss 10f
+cw_psd    psd    vss 2f
+cw_psa    psa    vss 2f
+cw_psb    psb    vss 2f
+cw_xa     xa     vss 5f
+cw_xb     xb     vss 5f
+cw_ga     ga     vss 10f
+cw_gb     gb     vss 10f
+cw_sa     sa     vss 10f
+cw_sb     sb     vss 10f
+cw_centre centre vss 10f
+cw_on0    on0    vss 2f
+cw_on1    on1    vss 5f
+cw_on2    on2    vss 10f
+cw_da     da     vss 5f
+cw_db     db     vss 5f
+cw_flip   flip   vss 10f
+cw_vcas   vcas   vss 10f
+cw_cbs    cbs    vss 2f
+cw_sr     sr     vss 2f
+cw_refn   refn   vss 2f
+cw_refp   refp   vss 5f
+cw_refh   refh   vss 10f
+cw_refl   refl   vss 10f
+
+* ----------------------------------------------------------------------------
+* Loop probes
+* ----------------------------------------------------------------------------
+
+vprobe_followera ga xa   dc 0 ac 0
+iprobe_followera xa vss  dc 0 ac 0
+vprobe_followerb gb xb   dc 0 ac 0
+iprobe_followerb xb vss  dc 0 ac 0
+
+.ends lia_transconductor

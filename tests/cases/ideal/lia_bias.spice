@@ -1,0 +1,11 @@
+* ============================================================================
+* lia_bias.spice  Ideal bias for measurement tests, not the product
+* ============================================================================
+.subckt lia_bias vdd vss ibias ib_preamp ib_gm ib_tia vcm settle
+evcm  vcm vss vdd vss 0.5
+rib   ibias vss 60k
+rpre  ib_preamp vss 100k
+rgm   ib_gm vss 100k
+rtia  ib_tia vss 100k
+vset  settle vss 0
+.ends lia_bias

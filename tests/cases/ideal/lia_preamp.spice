@@ -1,0 +1,8 @@
+* ============================================================================
+* lia_preamp.spice  Ideal gain of 100 for measurement tests, not the product
+* ============================================================================
+.subckt lia_preamp vdd vss inp inn outp outn vcm ib bw
+ep    outp vcm inp inn 50
+en    outn vcm inn inp 50
+rib   vdd ib 100k
+.ends lia_preamp

@@ -1,0 +1,57 @@
+# ============================================================================
+# test_measurements.py  Known answers for the chain benches' measurements
+# ============================================================================
+
+import math
+
+import pytest
+
+A_IDEAL = 100 * 2 / 1780 * 100e3
+
+
+def test_gain_known_answer(run_deck):
+    result, figures = run_deck("gain")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["gain_000_db"][0] == pytest.approx(20 * math.log10(A_IDEAL), abs=0.05)
+    assert figures["step_111_db"][0] == pytest.approx(20 * math.log10(8), abs=0.05)
+    assert figures["pin_uv_per_40uv"][0] == pytest.approx(20, abs=0.1)
+
+
+def test_rectify_known_answer(run_deck):
+    result, figures = run_deck("rectify")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["pin_uv"][0] == pytest.approx(20, abs=0.1)
+    assert figures["avg_signal_mv"][0] == pytest.approx(2 * A_IDEAL * 20e-6 / math.pi * 1e3, rel=0.01)
+    assert abs(figures["error_pct"][0]) < 0.5
+
+
+def test_rectify_catches_swapped_reference(run_deck):
+    result, figures = run_deck(
+        "rectify", {"lia_transconductor": "tests/cases/inverted/lia_transconductor.spice"})
+    assert figures["error_pct"][0] == pytest.approx(-200, abs=2)
+
+
+def test_rectify_range_prints_each_frequency(run_deck):
+    result, figures = run_deck("rectify_range")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["freq_hz"] == [5000, 100000]
+    assert all(abs(error) < 0.5 for error in figures["error_pct"])
+
+
+def test_rectify_fails_on_missing_cell(run_deck):
+    result, figures = run_deck(
+        "rectify", {"lia_transconductor": "tests/cases/missing/lia_transconductor.spice"})
+    assert result.returncode != 0 or "error_pct" not in figures
+
+
+def test_startup_settles_with_fast_coupling(run_deck):
+    result, figures = run_deck(
+        "startup", {"lia_highpass": "tests/cases/fast_highpass/lia_highpass.spice"})
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert 19 < figures["settle_us"][0] < 40
+
+
+def test_startup_reports_slow_coupling_unsettled(run_deck):
+    result, figures = run_deck("startup")
+    assert figures["late_highpass_us"][0] > figures["late_supply_us"][0]
+    assert figures["settle_us"][0] == 600
