@@ -7,6 +7,9 @@
 save out xdut.xtia.fb v.xdut.xtia.vprobe_tia#branch
 op
 
+* only the probe drives the loop
+alter vexc acmag = 0
+
 * voltage injection
 alter @v.xdut.xtia.vprobe_tia[acmag] = 1
 alter @i.xdut.xtia.iprobe_tia[acmag] = 0

@@ -29,8 +29,10 @@ XMNT   outn vaj vb vb sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42
 * ----------------------------------------------------------------------------
 * Settle switches
 * ----------------------------------------------------------------------------
-XMSP   outp settle vb vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long and narrow, off-leakage well under the pseudo-resistor's
-XMSN   outn settle vb vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ matched to XMSP
+* Native devices, because vb sits near 1.1 V and a body-biased nfet_01v8 with
+* its gate at a 1.7 V supply leaves hundreds of megaohms there.
+XMSP   outp settle vb vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ longest native bin, about 5 kOhm on, off at settle = 0
+XMSN   outn settle vb vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matched to XMSP
 
 * ----------------------------------------------------------------------------
 * Wire loads
