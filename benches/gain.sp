@@ -4,12 +4,18 @@
 .include include/chain.inc
 
 .control
-save inp inn out vcm vdd
+save inp inn out vcm vdd xdut.gm_p xdut.gm_n xdut.vb
 op
 let vcm_v = v(vcm)
 let vsup = v(vdd)
 set vsupply = $&vsup
 echo "vcm_v = $&vcm_v"
+
+* coupled nodes at vb, or the operating point is not a DC one
+let coupling_bias_mv = 1e3 * (v(xdut.gm_p) - v(xdut.vb))
+echo "coupling_bias_mv = $&coupling_bias_mv"
+let coupling_bias_mv = 1e3 * (v(xdut.gm_n) - v(xdut.vb))
+echo "coupling_bias_mv = $&coupling_bias_mv"
 
 * code 000
 ac lin 1 10k 10k

@@ -9,7 +9,7 @@
 *   bw_on    1 wide preamplifier bandwidth, 0 narrow
 
 .param vin_cm  = 0.2
-.param vaj_nom = 0.47
+.param vaj_nom = 0.42
 .param r_ref   = 1k
 .param r_sens  = 1k
 

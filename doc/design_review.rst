@@ -1,0 +1,137 @@
+=====================================
+SAIL lock-in amplifier: design review
+=====================================
+
+1 Scope
+=======
+
+The plan of the chain was reviewed before any design work, with only the
+specification and the plan in hand. The reviewers worked concrete cases through
+it by hand (headroom, range, stability and start-up at the worst corner, and
+the budgets). A second reading of the plan added three cases (R1 to R3). The
+table below keeps each failing case, its severity, the fix and the bench or run
+of this project that covers it. A bench named here is a deck under benches/,
+run by ``signoff sim signoff/lia.toml BENCH --corner CORNER`` or by
+``signoff run signoff/lia.toml``.
+
+2 Findings
+==========
+
+The findings are listed in the order in which they were raised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A steered transconductor with R_deg across the follower sources gives
+       4·V_in/R_deg, so the chain reached 86.9 dB at tt and full scale fell to
+       27 µV.
+     - Blocks gain_000
+     - R_deg is each half of a centre-tapped eight-unit array, 3.56 kOhm in
+       all at code 000, so I_out = ±2·V_in·(8 − D)/(8·R_deg).
+     - transconductor (G per code), gain
+   * - 2
+     - A PMOS input pair at 0.6 V common mode needs its tail at 1.83 V on a
+       1.7 V supply, because pfet_01v8 needs about 1.23 V of V_GS at ss_cold.
+     - Blocks gain, noise, cmrr
+     - Input common mode 0.2 V for a PMOS pair (1.0 V for an NMOS pair), and
+       every PMOS stack budgeted with the measured V_GS.
+     - gain and noise at ss_cold (operating point in each deck)
+   * - 3
+     - The diode pseudo-resistors leak less than gmin at zero bias, so f_HP
+       was about 0.04 Hz at every corner and vaj did nothing.
+     - Risks gain_000, breaks vaj
+     - A parallel pfet_01v8 in subthreshold, gated by vaj, sets the corner.
+       One nominal vaj is held at every corner. Pseudo-resistor wells sit on
+       their middle node.
+     - highpass (f_HP at the nominal vaj, vaj for 500 Hz), row f_hp_max,
+       gain at ff_hot
+   * - 4
+     - Figures were referred to the excitation ahead of the 1 kOhm divider, so
+       gain read 6 dB low and noise 6 dB high.
+     - Risks gain, noise, rectify rows
+     - Every amplitude, gain and noise figure is referred to
+       v(inp) − v(inn), with 40 µV of excitation for 20 µV at the pins.
+     - gain, noise, rectify (each prints the pin amplitude it applied)
+   * - 5
+     - At power-up the coupled nodes start hundreds of millivolts from vb and
+       recover with the high-pass time constant, 8 ms at tt and over 150 ms
+       at ss_cold.
+     - Risks startup
+     - Settle switches tie the coupled nodes to vb while the power-on pulse
+       from lia_bias is high.
+     - startup (settle time includes outp − vb and outn − vb)
+   * - 6
+     - The low-pass draws tens of microamperes for tens of milliseconds after
+       power-up, so supply current never settled within the start-up row.
+     - Risks startup
+     - The tia output is an NMOS common-source stage under a fixed PMOS
+       source of at least 30 µA at ss_cold.
+     - startup (low-pass starting at 0 V), tia block bench
+   * - 7
+     - The 100 kHz phase was budgeted for the preamplifier alone, so the
+       averaged output came out 7 to 10% low.
+     - Risks rectify_range
+     - A is taken from AC at the test frequency, and the chain gets a 100 kHz
+       phase budget of 12° for the preamplifier and 2° for the rest ahead of
+       the rectifier.
+     - rectify_range
+   * - 8
+     - Lowering vaj by 0.3 V raised the parallel device's conductance several
+       thousand times, so most of the planned pin range was flat or runaway.
+     - Minor
+     - The vaj range is the swept window, its lower end where f_HP reaches
+       500 Hz.
+     - highpass
+   * - 9
+     - With the outputs at vcm, a PMOS regulated cascode with a PMOS booster
+       needs the outputs below 0.32 V, and a PMOS gm2 pair needs its tail at
+       2.08 V.
+     - Blocks pm_cascode, risks gain and noise
+     - Only the folding nodes are regulated, the PMOS sources above the
+       outputs are plain cascodes, and the gm2 pair is NMOS.
+     - stability_preamp, gain at ss_cold
+   * - 10
+     - A PMOS gm2 pair behind a source follower raised the preamplifier gain
+       by 1.6 to 2.6 dB and the chain's top to 86.3 dB.
+     - Risks gain_000, model_gain
+     - NMOS gm2 pair, gain (I1·n_n)/(I2·n_p), with the slope-factor ratio on
+       its own budget line.
+     - gain at every corner
+   * - 11
+     - The transconductor's offset comes after the high-pass and reaches out
+       multiplied by 112. With 10 µm² followers the worst of 30 samples put
+       0.37 V on out.
+     - Risks cmrr and full scale
+     - Follower input devices of at least 140 µm², mirrors matched to about
+       0.3%, an offset budget of 0.1 V at out.
+     - cmrr (out − vcm per sample), row out_offset
+   * - R1
+     - A preamplifier imbalance of about 1.6 µA saturates a gm2 pair whose
+       tail is 1.6 µA, and no row ran the gain with mismatch.
+     - Risks gain_000
+     - See section 3.
+     - cmrr (code 000 gain per sample), row gain_000_mismatch
+   * - R2
+     - A 4 mV transconductor offset, multiplied by 112, clips the output at
+       35 µV of signal and makes the average about 24% low.
+     - Risks rectify_10k with mismatch
+     - Follower inputs of 400 µm² and degenerated follower current sources
+       bring the 3-sigma input offset to 0.77 mV (transconductor bench,
+       30 samples at tt).
+     - transconductor (30 samples), cmrr (out − vcm per sample). The
+       rectification row at 35 µV over the mismatch samples is pending.
+   * - R3
+     - A settle pulse timed from power-up can end before the supply or the
+       bias current is valid, for a 10 ms supply ramp or ibias arriving 1 ms
+       late.
+     - Risks startup
+     - The settle timer charges from a copy of ibias, so a late ibias delays
+       the pulse. A slow supply ramp is not yet covered.
+     - startup (20 µs ramp). The 10 ms ramp and late-ibias runs are pending.
