@@ -24,6 +24,8 @@ alter @vrefs[pulse] = [ $vsupply $vsupply 0 10n 10n 1 2 ]
 ac lin 1 10k 10k
 let a_dm = mag((v(out) - v(vcm)) / (v(inp) - v(inn)))
 let gain_000_db = db(a_dm)
+let pin_uv = 40 * mag(v(inp) - v(inn))
+echo "pin_uv_per_40uv = $&pin_uv"
 set a_dm = $&a_dm
 echo "gain_000_db = $&gain_000_db"
 destroy all

@@ -9,6 +9,8 @@ foreach freq 5k 10k
   ac lin 1 $freq $freq
   let ratio = mag(v(inp) - v(inn))
   set ratio = $&ratio
+  let pin_uv = 40 * ratio
+  echo "pin_uv_per_40uv_$freq = $&pin_uv"
   noise v(out, vcm) vexc lin 1 $freq $freq
   let vn = inoise_spectrum * $ratio * 1e9
   echo "vn_$freq = $&vn"

@@ -1,0 +1,94 @@
+# SAIL lock-in amplifier
+
+SAIL is a single-phase analog lock-in amplifier IP for SKY130 sensor-interface chips. It runs from
+a 1.7 to 1.9 V supply, locks to a square reference of 5 to 100 kHz and recovers sub-microvolt
+amplitudes from resistive sensors. A low-noise preamplifier with a gain of 100 feeds a high-pass
+coupling, then a flipped-voltage-follower transconductor whose output cascodes, steered by the
+reference, are the rectifying switches. A transimpedance amplifier turns the rectified current
+into a voltage whose average over whole reference periods is 2·A·Vin/π, and an external
+second-order RC low-pass at 10 Hz takes that average. Every block is hand-written SPICE on the
+kit's devices.
+
+```
+            bw            vaj                 ref   gain2..0
+            |              |                   |       |
+ inp --->+----------+ pre_p +----------+ gm_p +---+-------+---+ iout +-------+ out ---> RC low-pass
+         | preamp   |------>| highpass |----->| transconductor|----->|  tia  |------>  10 Hz, 2nd order
+ inn --->| 40 dB    |------>| 10 pF+PR |----->| FVF, +-Gm(D)  |      | 100 k |
+         +----------+ pre_n +----------+ gm_n +---------------+      +-------+
+              ^  ^              ^ vb <----------+  ^                ^  ^
+              |  +--- vcm ------+---------------|--+----------------+  |
+         +----+-----------------+---------------+-------------------+--+-- vcm pin
+         | bias: 10 uA in, a sunk 10 uA copy per block, vcm, settle     |
+         +--------------------------------------------------------------+
+```
+
+## 1 Results
+
+The table gives the worst figure over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot)
+and, where a row says so, over 30 fixed-seed mismatch samples at tt. Every figure comes from
+transistors: the schematic of each block with estimated wire loads, simulated in ngspice by
+`signoff run signoff/lia.toml` (configuration lia, kind models). Nothing is drawn or extracted
+yet.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Chain gain at 10 kHz, code 000 | 76 to 86 dB | 77.70 dB (83.09 dB at ff_cold) | ss_hot |
+| Code 000 gain less code 111 gain | 14 to 22 dB | 17.55 dB | ss_hot |
+| Input-referred noise at 10 kHz | at most 30 nV/rtHz | 12.55 nV/rtHz | ss_hot |
+| Input-referred noise at 5 kHz (stretch) | at most 15 nV/rtHz | 13.13 nV/rtHz | tt |
+| Averaged output, 20 µV at 10 kHz, against 2·A·Vin/π | ±5% | −0.044% | ff_cold |
+| Averaged output at 5 kHz and 100 kHz, bw = 1 | ±10% | −2.14% (100 kHz) | tt |
+| Chain CMRR at 10 kHz, 30 samples | at least 60 dB | 89.8 dB | tt |
+| Phase margin, preamplifier common-mode loop | at least 55° | 81.8° | ss_cold |
+| Phase margin, preamplifier gm2 loop | at least 55° | 87.2° | ff_cold |
+| Phase margin, regulated cascodes | at least 55° | 85.2° | ss_hot |
+| Phase margin, follower loops | at least 55° | 71.8° | ss_hot |
+| Phase margin, transimpedance loop | at least 55° | 81.3° | ff_cold |
+| Start-up, 20 µs supply ramp | at most 200 µs | 45.5 µs | tt |
+| Supply power, reference running, typical | at most 1900 µW | 699 µW | tt |
+| Model gain against transistors, reserve, sensor recovery | | not measured, the model is not built | |
+
+The project adds rows of its own, judged in the same run.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| High-pass corner at the nominal vaj of 0.42 V | at most 2 kHz | 382 Hz | ss_hot |
+| out − vcm at DC, reference high and low, 30 samples | ±100 mV | −81.5 mV | tt |
+| Chain gain at code 000, 30 samples | 76 to 86 dB | 80.34 dB | tt |
+| Coupled nodes less vb at the operating point | ±50 mV | −9.7 mV | ff_cold |
+| Averaged output, 35 µV at 10 kHz, 30 samples | ±5% | −0.067% | tt |
+| Start-up with ibias 1 ms after the supply | at most 200 µs | 41.5 µs | ff_hot |
+| Start-up with a 10 ms supply ramp | at most 200 µs | 600 µs, the run's end (unmet) | tt |
+
+Unmet rows and parts not yet built are listed in signoff/pending, which CI prints.
+
+## 2 Use
+
+The main job, the rectify bench at the typical corner:
+
+    make rectify                 # signoff sim signoff/lia.toml rectify --corner tt
+
+Any bench at any corner: `make BENCH CORNER=ss_cold`. The tests that CI runs:
+
+    make test                    # measurement tests, then signoff run on every configuration
+
+`.ci/run` installs what the checks use and calls `make test`.
+
+## 3 Tools
+
+The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3 with pytest and numpy,
+and `signoff`, the sign-off command installed on the machine (`signoff help`). `signoff` builds
+nothing and judges every figure against the specification's limits in signoff/lia.limits.toml.
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+is on the pending list.
+
+## 4 Layout of the repository
+
+| Path | Content |
+|---|---|
+| cells/ | one subcircuit a file: lia_bias, lia_preamp, lia_highpass, lia_transconductor, lia_tia, and the top cell lia |
+| benches/ | ngspice decks, one a figure or block; include/ holds the shared source network, load and measurements |
+| signoff/ | the configuration lia.toml, the locked limits and the pending list |
+| tests/ | tests of the benches' measurements on ideal cells (tests/cases/) |
+| doc/ | design review table and design notes |
