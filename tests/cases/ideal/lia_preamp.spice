@@ -5,4 +5,8 @@
 ep    outp vcm inp inn 50
 en    outn vcm inn inp 50
 rib   vdd ib 100k
+
+* folding nodes that the chain decks print
+rfp   foldp vss 1meg
+rfn   foldn vss 1meg
 .ends lia_preamp
