@@ -55,3 +55,19 @@ def test_startup_reports_slow_coupling_unsettled(run_deck):
     result, figures = run_deck("startup")
     assert figures["late_highpass_us"][0] > figures["late_supply_us"][0]
     assert figures["settle_us"][0] == 600
+
+
+def test_startup_picks_the_supply_when_it_settles_last(run_deck):
+    result, figures = run_deck(
+        "startup", {"lia_highpass": "tests/cases/fast_highpass/lia_highpass.spice",
+                    "lia_bias": "tests/cases/late_supply/lia_bias.spice"})
+    assert figures["late_supply_us"][0] == pytest.approx(100, abs=1)
+    assert figures["late_highpass_us"][0] < figures["late_supply_us"][0]
+    assert figures["settle_us"][0] == pytest.approx(figures["late_supply_us"][0])
+
+
+def test_tia_phase_margin_known_answer(run_deck):
+    result, figures = run_deck(
+        "stability_tia", {"lia_tia": "tests/cases/two_pole_tia/lia_tia.spice"})
+    assert figures["pm_deg"][0] == pytest.approx(65.5, abs=1.0)
+    assert figures["ugf_khz"][0] == pytest.approx(910, rel=0.03)
