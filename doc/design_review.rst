@@ -175,3 +175,43 @@ The three cases of the second reading stand as follows.
      - Still open, listed
      - A late bench current is handled (row startup_late_ibias). A 10 ms
        supply ramp still fails (row startup_slow_ramp, pending).
+
+5 Changes to the plan made during design
+========================================
+
+The changes below depart from the plan. Each was worked through the same
+cases as the review (range, headroom, start-up and the worst corner) in
+simulation before it was kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 12 36
+
+   * - Change
+     - Failing case that led to it
+     - Severity
+     - Covered by
+   * - C_HP of 10 pF a side instead of 4 pF
+     - The 400 µm² follower inputs present about 0.85 pF, so 4 pF lost
+       1.68 dB in the coupling at tt.
+     - Risks gain_000
+     - highpass (passband_db), gain at every corner
+   * - Nominal vaj of 0.42 V, f_HP about 49 Hz at tt instead of about 20 Hz
+     - At vaj = 0.47 V ngspice found no DC operating point at ff_cold and the
+       coupled nodes were left near 0.07 V, so the chain gain read 32 dB.
+     - Blocks gain at ff_cold
+     - highpass (f_HP at every corner), row coupling_bias
+   * - Native nfet_03v3_nvt settle switches
+     - nfet_01v8 switches with their sources near vb = 1.1 V left the coupled
+       nodes 37 mV from vb when the pulse ended.
+     - Risks startup
+     - startup, startup_cases
+   * - gm2 drains on the preamplifier outputs instead of the folding nodes
+     - None. The gain is still gm1/gm2, and the loop is simpler.
+     - None
+     - stability_preamp (pm_gm2_deg), gain at every corner
+   * - Degenerated follower current sources in the transconductor
+     - Plain PMOS sources gave a 3-sigma input offset of 1.84 mV and up to
+       140 mV at out over 30 samples.
+     - Risks out_offset and R2
+     - transconductor (30 samples), rows out_offset and rectify_35u_mismatch
