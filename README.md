@@ -77,7 +77,7 @@ Any bench at any corner: `make BENCH CORNER=ss_cold`. The tests that CI runs:
 
 ## 3 Tools
 
-The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3 with pytest and numpy,
+The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3 with pytest,
 and `signoff`, the sign-off command installed on the machine (`signoff help`). `signoff` builds
 nothing and judges every figure against the specification's limits in signoff/lia.limits.toml.
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
