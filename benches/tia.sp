@@ -30,11 +30,7 @@ iin   in   0    dc 0 ac 1     $ drawn out of in, as by iout with ref high
 
 xdut  vdd 0 in out vcm ib lia_tia
 
-rlp1  out  lp1  40k
-clp1  lp1  0    400n
-rlp2  lp1  lp2  40k
-clp2  lp2  0    400n
-cpin  out  0    10p
+.include include/lowpass.inc
 
 .control
 save v(out) v(vcm) v(in) v(ib) i(vdd) v(xdut.x) v(xdut.md) v(xdut.tail) v(xdut.nb) @m.xdut.xm6.msky130_fd_pr__pfet_01v8[id]

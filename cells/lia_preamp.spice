@@ -58,7 +58,7 @@ xbp      gcp     bgp     vss     vss   sky130_fd_pr__nfet_01v8 w=4    l=1       
 xbn      gcn     bgn     vss     vss   sky130_fd_pr__nfet_01v8 w=4    l=1          ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xbp
 xplp     gcp     ib      vdd     vdd   sky130_fd_pr__pfet_01v8 w=10   l=2          ad=2.9 as=2.9 pd=20.58 ps=20.58 $ booster load, quarter unit
 xpln     gcn     ib      vdd     vdd   sky130_fd_pr__pfet_01v8 w=10   l=2          ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xplp
-xkp      vss     gcp     vss     vss   sky130_fd_pr__nfet_01v8 w=12   l=12         ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1.2 pF, sets the booster loop near 8 MHz
+xkp      vss     gcp     vss     vss   sky130_fd_pr__nfet_01v8 w=12   l=12         ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1.2 pF, sets the booster loop near 5 MHz
 xkn      vss     gcn     vss     vss   sky130_fd_pr__nfet_01v8 w=12   l=12         ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched to xkp
 xcp      outp    gcp     foldp   vss   sky130_fd_pr__nfet_01v8 w=40   l=1    nf=2  ad=11.6 as=11.6 pd=81.16 ps=81.16 $ cascode, low saturation voltage
 xcn      outn    gcn     foldn   vss   sky130_fd_pr__nfet_01v8 w=40   l=1    nf=2  ad=11.6 as=11.6 pd=81.16 ps=81.16 $ matched to xcp

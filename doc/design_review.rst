@@ -10,7 +10,9 @@ specification and the plan in hand. The reviewers worked concrete cases through
 it by hand (headroom, range, stability and start-up at the worst corner, and
 the budgets). A second reading of the plan added three cases (R1 to R3). The
 table below keeps each failing case, its severity, the fix and the bench or run
-of this project that covers it. A bench named here is a deck under benches/,
+of this project that covers it. Figures from this project's own runs come from
+transistors (the schematic of each block with estimated wire loads), as
+nothing is drawn or extracted yet. A bench named here is a deck under benches/,
 run by ``signoff sim signoff/lia.toml BENCH --corner CORNER`` or by
 ``signoff run signoff/lia.toml``.
 

@@ -51,10 +51,6 @@ ribs   ibias 0 10meg
 xdut   vdd 0 inp inn ref gain2 gain1 gain0 bw vaj ibias out vcm lia
 
 * ----------------------------------------------------------------------------
-* Output low-pass, two RC sections at 9.95 Hz, pin and board capacitance
+* Output low-pass
 * ----------------------------------------------------------------------------
-cpin   out 0 10p
-rlp1   out lp1 40k
-clp1   lp1 0 400n
-rlp2   lp1 lp2 40k
-clp2   lp2 0 400n
+.include lowpass.inc
