@@ -4,14 +4,14 @@
 .include include/chain.inc
 
 .control
-save inp inn out vcm vdd xdut.gm_p xdut.gm_n xdut.vb xdut.pre_p xdut.pre_n xdut.xpre.foldp xdut.xpre.foldn
+save inp inn out vcm vdd xdut.gm_p xdut.gm_n xdut.vb xdut.pre_p xdut.pre_n xdut.fold_p xdut.fold_n
 op
 let vcm_v = v(vcm)
 let vsup = v(vdd)
 set vsupply = $&vsup
 echo "vcm_v = $&vcm_v"
 let preamp_out_cm_v = (v(xdut.pre_p) + v(xdut.pre_n)) / 2
-let preamp_fold_v = (v(xdut.xpre.foldp) + v(xdut.xpre.foldn)) / 2
+let preamp_fold_v = (v(xdut.fold_p) + v(xdut.fold_n)) / 2
 echo "preamp_out_cm_v = $&preamp_out_cm_v"
 echo "preamp_fold_v = $&preamp_fold_v"
 

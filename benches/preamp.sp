@@ -27,16 +27,17 @@ rbw   bws   bw    10k
 clp   outp  0     1p
 cln   outn  0     1p
 
-xdut  vdd 0 inp inn outp outn vcm ib bw lia_preamp
+* loops closed at the ports, as in the top cell
+xdut  vdd 0 inp inn outp outn vcm ib bw outp outn outp outn foldp foldn foldp foldn lia_preamp
 
 .control
-save vdd vdd#branch inp inn outp outn ib xdut.foldp xdut.foldn xdut.tail xdut.vcp xdut.topp xdut.gcp xdut.degp xdut.t2a xdut.cmp
+save vdd vdd#branch inp inn outp outn ib foldp foldn xdut.tail xdut.vcp xdut.topp xdut.gcp xdut.degp xdut.t2a xdut.cmp
 op
 let idd_ua = -i(vdd) * 1e6
 let vout_cm = (v(outp) + v(outn)) / 2
 let vout_dm_mv = (v(outp) - v(outn)) * 1e3
-let vfoldp = v(xdut.foldp)
-let vfoldn = v(xdut.foldn)
+let vfoldp = v(foldp)
+let vfoldn = v(foldn)
 let vtail = v(xdut.tail)
 let vib = v(ib)
 let vcp = v(xdut.vcp)

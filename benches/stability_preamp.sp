@@ -4,13 +4,13 @@
 .include include/chain.inc
 
 .control
-save vdd xdut.pre_p xdut.pre_n xdut.xpre.foldp xdut.xpre.foldn
-+ v.xdut.xpre.vprobe_cmp#branch v.xdut.xpre.vprobe_gm2p#branch v.xdut.xpre.vprobe_casp#branch
+save vdd xdut.pre_p xdut.pre_n xdut.fold_p xdut.fold_n
++ v.xdut.vprobe_cmp#branch v.xdut.vprobe_gm2p#branch v.xdut.vprobe_casp#branch
 op
 let vddv = v(vdd)
 set vddval = $&vddv
 let cm_v = (v(xdut.pre_p) + v(xdut.pre_n)) / 2
-let fold_v = (v(xdut.xpre.foldp) + v(xdut.xpre.foldn)) / 2
+let fold_v = (v(xdut.fold_p) + v(xdut.fold_n)) / 2
 echo "preamp_out_cm_v = $&cm_v"
 echo "preamp_fold_v = $&fold_v"
 
@@ -48,32 +48,32 @@ foreach bwval 0 $vddval
       set loop = cascode
       set side = casp
       set other = 0
-      set node = xdut.xpre.foldp
+      set node = xdut.fold_p
       set phase = 0
     end
 
-    alter @v.xdut.xpre.vprobe_{$side}[acmag] = 1
+    alter @v.xdut.vprobe_{$side}[acmag] = 1
     if $index < 3
-      alter @v.xdut.xpre.vprobe_{$other}[acmag] = 1
-      alter @v.xdut.xpre.vprobe_{$other}[acphase] = $phase
+      alter @v.xdut.vprobe_{$other}[acmag] = 1
+      alter @v.xdut.vprobe_{$other}[acphase] = $phase
     end
     ac dec 40 1k 1g
     let vxv = v($node)
-    let iv = i(v.xdut.xpre.vprobe_{$side})
+    let iv = i(v.xdut.vprobe_{$side})
     set vrun = $curplot
-    alter @v.xdut.xpre.vprobe_{$side}[acmag] = 0
-    alter @i.xdut.xpre.iprobe_{$side}[acmag] = 1
+    alter @v.xdut.vprobe_{$side}[acmag] = 0
+    alter @i.xdut.iprobe_{$side}[acmag] = 1
     if $index < 3
-      alter @v.xdut.xpre.vprobe_{$other}[acmag] = 0
-      alter @i.xdut.xpre.iprobe_{$other}[acmag] = 1
-      alter @i.xdut.xpre.iprobe_{$other}[acphase] = $phase
+      alter @v.xdut.vprobe_{$other}[acmag] = 0
+      alter @i.xdut.iprobe_{$other}[acmag] = 1
+      alter @i.xdut.iprobe_{$other}[acphase] = $phase
     end
     ac dec 40 1k 1g
     let vxi = v($node)
-    let ii = i(v.xdut.xpre.vprobe_{$side})
-    alter @i.xdut.xpre.iprobe_{$side}[acmag] = 0
+    let ii = i(v.xdut.vprobe_{$side})
+    alter @i.xdut.iprobe_{$side}[acmag] = 0
     if $index < 3
-      alter @i.xdut.xpre.iprobe_{$other}[acmag] = 0
+      alter @i.xdut.iprobe_{$other}[acmag] = 0
     end
 
     let t = -1 / (1 - 1 / (2 * ({$vrun}.vxv * ii - {$vrun}.iv * vxi) + {$vrun}.vxv - ii))

@@ -1,11 +1,12 @@
 * ============================================================================
-* lia.spice  Lock-in amplifier top cell, wiring only
+* lia.spice  Lock-in amplifier top cell, wiring and loop probes
 * ============================================================================
 
 .subckt lia vdd vss inp inn ref gain2 gain1 gain0 bw vaj ibias out vcm
 
 xbias  vdd vss ibias ib_pre ib_gm ib_tia vcm settle                 lia_bias
-xpre   vdd vss inp inn pre_p pre_n vcm ib_pre bw                    lia_preamp
+xpre   vdd vss inp inn pre_p pre_n vcm ib_pre bw
++      cms_p cms_n g2_p g2_n fold_p fold_n bg_p bg_n                 lia_preamp
 xhp    vdd vss pre_p pre_n gm_p gm_n vb vaj settle                  lia_highpass
 xgm    vdd vss gm_p gm_n ref gain2 gain1 gain0 iout vb ib_gm        lia_transconductor
 xtia   vdd vss iout out vcm ib_tia                                  lia_tia
@@ -23,5 +24,32 @@ cw_settle  settle vss 20f
 cw_ib_pre  ib_pre vss 10f
 cw_ib_gm   ib_gm  vss 10f
 cw_ib_tia  ib_tia vss 10f
+cw_cms_p   cms_p  vss 5f
+cw_cms_n   cms_n  vss 5f
+cw_g2_p    g2_p   vss 5f
+cw_g2_n    g2_n   vss 5f
+cw_fold_p  fold_p vss 5f
+cw_fold_n  fold_n vss 5f
+cw_bg_p    bg_p   vss 5f
+cw_bg_n    bg_n   vss 5f
+
+* ----------------------------------------------------------------------------
+* Preamplifier loops, closed through zero-valued probes
+* ----------------------------------------------------------------------------
+* Each vprobe runs from the driving node to the sensing port and each iprobe
+* pulls current out of the driving node. Only stability_preamp gives them an
+* AC value.
+vprobe_cmp   pre_p  cms_p  dc 0 ac 0
+vprobe_cmn   pre_n  cms_n  dc 0 ac 0
+iprobe_cmp   pre_p  vss    dc 0 ac 0
+iprobe_cmn   pre_n  vss    dc 0 ac 0
+vprobe_gm2p  pre_p  g2_p   dc 0 ac 0
+vprobe_gm2n  pre_n  g2_n   dc 0 ac 0
+iprobe_gm2p  pre_p  vss    dc 0 ac 0
+iprobe_gm2n  pre_n  vss    dc 0 ac 0
+vprobe_casp  fold_p bg_p   dc 0 ac 0
+vprobe_casn  fold_n bg_n   dc 0 ac 0
+iprobe_casp  fold_p vss    dc 0 ac 0
+iprobe_casn  fold_n vss    dc 0 ac 0
 
 .ends lia

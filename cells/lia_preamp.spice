@@ -2,7 +2,12 @@
 * lia_preamp.spice  Folded-cascode preamplifier, gain gm1/gm2
 * ============================================================================
 
-.subckt lia_preamp vdd vss inp inn outp outn vcm ib bw
+.subckt lia_preamp vdd vss inp inn outp outn vcm ib bw cmsp cmsn g2p g2n foldp foldn bgp bgn
+
+* The three local loops are opened at ports (cmsp/cmsn to outp/outn, g2p/g2n
+* to outp/outn, bgp/bgn to foldp/foldn) and closed in the cell above, where
+* the stability bench can probe them. The cell holds kit devices only, so that
+* its layout can be checked against it.
 
 * ----------------------------------------------------------------------------
 * Bias from ib
@@ -18,7 +23,10 @@ xrnb3    nbr2    nbr3    vss   sky130_fd_pr__res_high_po_5p73 l=87.4 $ as xrnb1
 xrnb4    nbr3    vss     vss   sky130_fd_pr__res_high_po_5p73 l=87.4 $ as xrnb1
 xpcb     vcp     vcp     vdd     vdd   sky130_fd_pr__pfet_01v8 w=4    l=2          ad=1.16 as=1.16 pd=8.58 ps=8.58 $ narrow diode, one saturation voltage below the top sources
 xnvc     vcp     nb      vcs     vss   sky130_fd_pr__nfet_01v8 w=20   l=4          ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit sink for the cascode bias
-xrvc     vcs     vss     vss   sky130_fd_pr__res_high_po_5p73 l=353 $ 20 kOhm, as the xrnb chain
+xrvc1    vcs     vcr1    vss   sky130_fd_pr__res_high_po_5p73 l=87.4 $ 20 kOhm in four units, as the xrnb chain
+xrvc2    vcr1    vcr2    vss   sky130_fd_pr__res_high_po_5p73 l=87.4 $ as xrvc1
+xrvc3    vcr2    vcr3    vss   sky130_fd_pr__res_high_po_5p73 l=87.4 $ as xrvc1
+xrvc4    vcr3    vss     vss   sky130_fd_pr__res_high_po_5p73 l=87.4 $ as xrvc1
 xn2r     g2b     g2b     vss     vss   sky130_fd_pr__nfet_01v8 w=18   l=4          ad=5.22 as=5.22 pd=36.58 ps=36.58 $ gm2 tail reference, 5 uA
 
 * ----------------------------------------------------------------------------
@@ -90,57 +98,5 @@ xmcp     capp    outp    capp    capp  sky130_fd_pr__pfet_01v8 w=160  l=20   nf=
 xmcn     capn    outn    capn    capn  sky130_fd_pr__pfet_01v8 w=160  l=20   nf=8  ad=46.4 as=46.4 pd=324.6 ps=324.6 $ matched to xmcp
 xswp     capp    bwb     vss     vss   sky130_fd_pr__nfet_01v8 w=4    l=0.5        ad=1.16 as=1.16 pd=8.58 ps=8.58 $ closed for bw = 0
 xswn     capn    bwb     vss     vss   sky130_fd_pr__nfet_01v8 w=4    l=0.5        ad=1.16 as=1.16 pd=8.58 ps=8.58 $ closed for bw = 0
-
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-cw_tail   tail    vss     10f
-cw_foldp  foldp   vss     10f
-cw_foldn  foldn   vss     10f
-cw_degp   degp    vss     2f
-cw_degn   degn    vss     2f
-cw_nb     nb      vss     10f
-cw_nbs    nbs     vss     2f
-cw_nbr1   nbr1    vss     2f
-cw_nbr2   nbr2    vss     2f
-cw_nbr3   nbr3    vss     2f
-cw_vcp    vcp     vss     10f
-cw_vcs    vcs     vss     2f
-cw_g2b    g2b     vss     5f
-cw_cmfb   cmfb    vss     10f
-cw_cmp    cmp     vss     2f
-cw_cmn    cmn     vss     2f
-cw_cmr    cmr     vss     2f
-cw_cmsp   cmsp    vss     5f
-cw_cmsn   cmsn    vss     5f
-cw_gcp    gcp     vss     5f
-cw_gcn    gcn     vss     5f
-cw_bgp    bgp     vss     2f
-cw_bgn    bgn     vss     2f
-cw_topp   topp    vss     2f
-cw_topn   topn    vss     2f
-cw_g2p    g2p     vss     5f
-cw_g2n    g2n     vss     5f
-cw_t2a    t2a     vss     2f
-cw_t2b    t2b     vss     2f
-cw_bwb    bwb     vss     5f
-cw_capp   capp    vss     500f
-cw_capn   capn    vss     500f
-
-* ----------------------------------------------------------------------------
-* Loop probes, zero valued
-* ----------------------------------------------------------------------------
-vprobe_cmp   outp  cmsp  dc 0
-vprobe_cmn   outn  cmsn  dc 0
-iprobe_cmp   outp  vss   dc 0
-iprobe_cmn   outn  vss   dc 0
-vprobe_gm2p  outp  g2p   dc 0
-vprobe_gm2n  outn  g2n   dc 0
-iprobe_gm2p  outp  vss   dc 0
-iprobe_gm2n  outn  vss   dc 0
-vprobe_casp  foldp bgp   dc 0
-vprobe_casn  foldn bgn   dc 0
-iprobe_casp  foldp vss   dc 0
-iprobe_casn  foldn vss   dc 0
 
 .ends lia_preamp
