@@ -30,6 +30,15 @@ let t_deg = 180/pi*cph(t)
 meas ac ugf when t_db=0 fall=1
 meas ac phase_ugf find t_deg at=ugf
 let pm_deg  = 180 + phase_ugf
+
+* a loop whose phase has climbed past zero shows a margin over 180 degrees,
+* so the margin is folded into (-180, 180]
+if pm_deg > 180
+  let pm_deg = pm_deg - 360
+end
+if pm_deg <= -180
+  let pm_deg = pm_deg + 360
+end
 let ugf_khz = ugf/1000
 echo "ugf_khz = $&ugf_khz"
 echo "pm_deg = $&pm_deg"

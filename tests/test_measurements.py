@@ -71,3 +71,10 @@ def test_tia_phase_margin_known_answer(run_deck):
         "stability_tia", {"lia_tia": "tests/cases/two_pole_tia/lia_tia.spice"})
     assert figures["pm_deg"][0] == pytest.approx(65.5, abs=1.0)
     assert figures["ugf_khz"][0] == pytest.approx(910, rel=0.03)
+
+
+def test_tia_phase_margin_folds_a_rising_phase(run_deck):
+    result, figures = run_deck(
+        "stability_tia", {"lia_tia": "tests/cases/rhp_tia/lia_tia.spice"})
+    assert figures["pm_deg"][0] == pytest.approx(-114.5, abs=1.0)
+    assert figures["ugf_khz"][0] == pytest.approx(910, rel=0.03)
