@@ -8,7 +8,7 @@ PYTHON  ?= python3
 BENCHES := gain noise rectify rectify_range cmrr startup power highpass transconductor \
            stability_preamp stability_transconductor stability_tia preamp preamp_pair_noise tia bias
 
-.PHONY: all test measure-tests signoff lock $(BENCHES) clean
+.PHONY: all test measure-tests signoff lock $(BENCHES) crossings crossings-mismatch clean
 
 all: test
 
@@ -32,6 +32,56 @@ signoff:
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# ----------------------------------------------------------------------------
+# Crossings of the ranges, outside CI (make -j4 crossings)
+# ----------------------------------------------------------------------------
+CROSSING_CONFIG  := crossings/lia_crossings.toml
+CROSSING_DIR     := build/crossings/runs
+CROSSING_CORNERS := ss_lowrc_cold ss_lowrc_hot ff_lowrc_lowvdd_hot ff_highrc_lowvdd_hot \
+                    ff_highrc_cold sf_typical fs_typical
+CROSSING_BENCHES := gain highpass transconductor tia bias stability_preamp \
+                    stability_transconductor stability_tia startup
+CROSSING_RUNS    := $(foreach corner,$(CROSSING_CORNERS),$(addprefix crossing/$(corner)/,$(CROSSING_BENCHES)))
+
+.PHONY: $(CROSSING_RUNS)
+
+# A run records its exit status and output, so that every run finishes and the
+# summary judges them all. The summary fails on any bad status or missing figure.
+$(CROSSING_RUNS): crossing/%:
+	@mkdir -p $(CROSSING_DIR)/$(*D)
+	@rm -rf $(CROSSING_DIR)/$* $(CROSSING_DIR)/$*.log $(CROSSING_DIR)/$*.rc
+	@echo "signoff sim $(CROSSING_CONFIG) $(*F) --corner $(*D) --out $(CROSSING_DIR)/$*"
+	@signoff sim $(CROSSING_CONFIG) $(*F) --corner $(*D) --out $(CROSSING_DIR)/$* \
+	  > $(CROSSING_DIR)/$*.log 2>&1; echo $$? > $(CROSSING_DIR)/$*.rc
+
+crossings: $(CROSSING_RUNS)
+	$(PYTHON) crossings/summary.py $(CROSSING_DIR) --config $(CROSSING_CONFIG) \
+	  --corners $(CROSSING_CORNERS) --benches $(CROSSING_BENCHES)
+
+# Mismatch at the lowest-gain crossing, at two corners and, if given, at the
+# highest-gain crossing. One bench runs after another, because every run
+# already simulates its samples in parallel.
+#   make crossings-mismatch WORST=ss_lowrc_hot HIGHEST=ff_highrc_cold
+MISMATCH_DIR  := build/crossings/mismatch
+MISMATCH_RUNS := $(WORST)/cmrr $(WORST)/rectify_mismatch ss_cold/cmrr ff_hot/cmrr \
+                 $(if $(HIGHEST),$(HIGHEST)/cmrr)
+
+crossings-mismatch:
+	@test -n "$(WORST)" || { echo "WORST=crossing is needed"; exit 1; }
+	@for run in $(MISMATCH_RUNS); do \
+	  corner=$${run%/*}; bench=$${run#*/}; mkdir -p $(MISMATCH_DIR)/$$corner; \
+	  rm -rf $(MISMATCH_DIR)/$$run $(MISMATCH_DIR)/$$run.log $(MISMATCH_DIR)/$$run.rc; \
+	  echo "signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner --samples 30 --out $(MISMATCH_DIR)/$$run"; \
+	  signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner --samples 30 \
+	    --out $(MISMATCH_DIR)/$$run > $(MISMATCH_DIR)/$$run.log 2>&1; echo $$? > $(MISMATCH_DIR)/$$run.rc; \
+	done
+	@status=0; \
+	$(PYTHON) crossings/summary.py $(MISMATCH_DIR) --config $(CROSSING_CONFIG) --samples \
+	  --corners $(WORST) --benches cmrr rectify_mismatch || status=1; \
+	$(PYTHON) crossings/summary.py $(MISMATCH_DIR) --config $(CROSSING_CONFIG) --samples \
+	  --corners ss_cold ff_hot $(HIGHEST) --benches cmrr || status=1; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Locked limits, copied from the shared lock beside the work tree
