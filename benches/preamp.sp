@@ -46,9 +46,6 @@ let vgcp = v(xdut.gcp)
 let vdegp = v(xdut.degp)
 let vt2a = v(xdut.t2a)
 let vcmp = v(xdut.cmp)
-let i2a = @m.xdut.xn2a.msky130_fd_pr__nfet_01v8[id]
-let i2b = @m.xdut.xn2b.msky130_fd_pr__nfet_01v8[id]
-let igm2_tail_ua = (i2a + i2b) * 1e6
 echo "idd_ua = $&idd_ua"
 echo "vout_cm = $&vout_cm"
 echo "vout_offset_mv = $&vout_dm_mv"
@@ -62,7 +59,6 @@ echo "vgcp = $&vgcp"
 echo "vdegp = $&vdegp"
 echo "vt2a = $&vt2a"
 echo "vcmp = $&vcmp"
-echo "igm2_tail_ua = $&igm2_tail_ua"
 let vddv = v(vdd)
 set vddval = $&vddv
 
