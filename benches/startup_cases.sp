@@ -1,10 +1,11 @@
-* startup_cases: bench current 1 ms after the supply, and a 10 ms supply ramp
+* startup_cases: bench current 1 ms after the supply, a 10 ms supply ramp, and a supply dip
 .param f_sig=10k exc_amp=0 ref_run=0 code=0 bw_on=1
 .include ../cells/lia.spice
 .include include/chain.inc
 
 .control
 save vdd out vcm xdut.pre_p xdut.pre_n xdut.gm_p xdut.gm_n xdut.vb vdd#branch
++ xdut.settle xdut.xbias.tcap
 op
 let vsup = v(vdd)
 set vsupply = $&vsup
@@ -31,6 +32,27 @@ tran 1u 10.6m 0 2u uic
 set t_origin = 10m
 set t_stop = 10.6m
 set settle_name = settle_slow_ramp_us
+.endc
+.include include/settle.ctl
+.control
+destroy all
+
+* supply and ibias off for 190 us after a settled start; settling is timed from their return
+* The reference pin stays high through the dip, as the bandwidth pin does in
+* every case, because its pulse source cannot follow the dip. It drives gates only.
+alter @vdd[pwl] = [ 0 0 20u $vsupply 300u $vsupply 301u 0 491u 0 511u $vsupply 1 $vsupply ]
+alter @iib[pwl] = [ 0 0 20u 10u 300u 10u 301u 0 491u 0 511u 10u 1 10u ]
+alter @vrefs[pulse] = [ 0 $vsupply 0 20u 10n 1 2 ]
+tran 0.2u 1.091m 0 0.5u uic
+
+* timer level and settle pulse after the return
+meas tran tcap_return_v find v(xdut.xbias.tcap) at=491u
+let settle_late = v(xdut.settle) * (time ge 491u)
+let settle_pulse = vecmax(settle_late) gt 0.5 * $vsupply
+echo "settle_pulse_power_cycle = $&settle_pulse"
+set t_origin = 491u
+set t_stop = 1.091m
+set settle_name = settle_power_cycle_us
 .endc
 .include include/settle.ctl
 .end
