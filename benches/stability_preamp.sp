@@ -82,6 +82,12 @@ foreach bwval 0 $vddval
     meas ac tph_cross find tph when tmag=1 fall=1
     meas ac funity when tmag=1 fall=1
     let pm = 180 + tph_cross
+    if pm > 180
+      let pm = pm - 360
+    end
+    if pm <= -180
+      let pm = pm + 360
+    end
     let dc_db = db(tmag[0])
     echo "pm_{$loop}_deg = $&pm"
     echo "fu_{$loop}_{$tag}_hz = $&funity"

@@ -65,6 +65,12 @@ foreach run 1 2 3 4
   meas ac fu when loop_db=0 fall=1
   meas ac phase_fu find loop_deg at=fu
   let pm = 180 + phase_fu
+  if pm > 180
+    let pm = pm - 360
+  end
+  if pm <= -180
+    let pm = pm + 360
+  end
   echo "loop $run: $&dc_db dB at 100 Hz, unity at $&fu Hz, margin $&pm deg"
   echo "pm_follower_deg = $&pm"
 end
