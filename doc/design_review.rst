@@ -217,3 +217,81 @@ simulation before it was kept.
        140 mV at out over 30 samples.
      - Risks out_offset and R2
      - transconductor (30 samples), rows out_offset and rectify_35u_mismatch
+
+6 First-cut review
+==================
+
+The first cut was read block by block and bench by bench, the gain bench was
+run at six crossings of the ranges, and a set of transistor cases outside the
+project's benches was simulated. The six findings below came from that
+review. Figures named here come from the runs given in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A drawn preamplifier holds kit devices only, so its extracted netlist
+       has no vprobe or iprobe sources. The alter of
+       v.xdut.xpre.vprobe_cmp then voids stability_preamp, and pm_cmfb,
+       pm_preamp_tia and pm_cascode fail at every corner.
+     - Blocks the drawn preamplifier
+     - The three loops are opened at ports of lia_preamp (cmsp and cmsn,
+       g2p and g2n, bgp and bgn against outp, outn, foldp and foldn) and
+       closed in the top cell through zero-valued probes, where the bench
+       drives them. The preamplifier schematic holds no wire load or probe.
+     - stability_preamp on the extracted preamplifier at the five corners,
+       bw 0 and 1 (``signoff run signoff/lia.toml``)
+   * - F2
+     - The Tian loop gain of stability_preamp and the follower loop of
+       stability_transconductor had no known-answer test, so a later edit
+       could change them unseen.
+     - Minor
+     - Ideal cells with known two-pole loops, a different answer for each
+       loop, and cells whose loop stays below unity, which must void the
+       run.
+     - tests/test_stability.py (four tests)
+   * - F3
+     - The code-000 gain reads 76.67 dB at ss, 1.7 V, 85 °C with res and cap
+       low, and 84.39 dB at ff, 1.9 V, −20 °C with them high, against a
+       mismatch spread of 0.75 dB at tt.
+     - Risks gain_000 at the crossings
+     - The crossings and the mismatch rows at the lowest crossing were run.
+       The worst of 30 samples is 76.28 dB. The out_offset row misses at
+       ff, 1.9 V, −20 °C with res and cap high, where G(000)·R_f is largest.
+       The replica-tuned degeneration centres both (design notes, sections
+       3.3 and 6).
+     - ``make crossings`` and ``make crossings-mismatch`` (design notes,
+       section 6)
+   * - F4
+     - The settle timer is not reset by a supply drop. After 190 µs with the
+       supply off the timing capacitor still holds 0.34 to 0.56 V, and at
+       ss_cold and ff_cold no settle pulse comes.
+     - Minor
+     - The power-cycle case is a row of the project's own
+       (startup_power_cycle). It is met at the five corners, at 20.4 to
+       28.8 µs, because the coupled nodes return through the
+       pseudo-resistors. The reset comes with the supply-valid detector.
+     - startup_cases (settle_power_cycle_us, tcap_return_v,
+       settle_pulse_power_cycle)
+   * - F5
+     - At ff_cold the parallel device is about 11 GΩ, so gmin's 1 pA puts
+       the coupled nodes 9.7 mV off vb.
+     - Minor
+     - Both figures are recorded (−9.7 mV at the default gmin, −0.009 mV at
+       1e-15), and the default is kept because it gives the pessimistic
+       figure (design notes, section 2.4).
+     - gain (coupling_bias_mv), row coupling_bias
+   * - F6
+     - With a 10 ms supply ramp the output is not valid until over 0.6 ms
+       after the ramp ends.
+     - Risks start-up from a slow regulator
+     - A supply-valid detector with a timer restarted by it, after the
+       specification is built. Three attempts are recorded (design notes,
+       section 5.4).
+     - startup_cases (row startup_slow_ramp, pending)
