@@ -6,7 +6,8 @@ CONFIG  ?= signoff/lia.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 BENCHES := gain noise rectify rectify_range cmrr startup power highpass transconductor \
-           stability_preamp stability_transconductor stability_tia preamp preamp_pair_noise tia bias
+           stability_preamp stability_transconductor stability_tia stability_tuning preamp \
+           preamp_pair_noise tia bias
 
 .PHONY: all test measure-tests signoff lock $(BENCHES) crossings crossings-mismatch clean
 

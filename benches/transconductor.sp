@@ -30,6 +30,7 @@ rg0 g0 gain0 10k
 
 .control
 save vdd vdd#branch vout#branch vb xdut.pgate xdut.sa xdut.sb xdut.xa xdut.xb xdut.da xdut.db xdut.flip xdut.vcas ib xdut.refh xdut.refl
++ xdut.vtune xdut.rtop xdut.qtop xdut.rbase
 
 * ----------------------------------------------------------------------------
 * Operating point
@@ -57,6 +58,14 @@ echo "vb_v = $&vb_v"
 echo "ib_v = $&ib_v"
 echo "vb_margin_low_mv = $&vb_margin_low_mv"
 echo "vb_margin_high_mv = $&vb_margin_high_mv"
+
+* tuning loop, replica midpoint against the follower sources
+let vtune_v           = v(xdut.vtune)
+let tuning_error_mv   = 1e3*(v(xdut.rtop) - v(xdut.qtop))
+let replica_mid_mv    = 1e3*((v(xdut.rtop) + v(xdut.rbase))/2 - v(xdut.sa))
+echo "vtune_v = $&vtune_v"
+echo "tuning_error_mv = $&tuning_error_mv"
+echo "replica_mid_mv = $&replica_mid_mv"
 
 * ----------------------------------------------------------------------------
 * Transconductance per code

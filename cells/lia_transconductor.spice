@@ -14,6 +14,8 @@ XP0  ib   ib vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.1
 XPR  vb   ib vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ copy of XP0 for the vb replica
 XPC  vcas ib vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ copy of XP0 for the cascode bias
 XPN  nbias ib vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ copy of XP0 into the NMOS diode
+XPT  rtop ib vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ copy of XP0 into the tuning replica
+XPQ  qtop ib vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ copy of XP0 into the tuning reference
 
 XN0  nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ weak inversion, low V_DSAT
 XN1  pgate nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ stays saturated with pgate near 0.2 V at ss_cold
@@ -47,36 +49,72 @@ XM2B sb   gb   vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 nf=2 ad=2.9 as=5.8 pd=20
 * so R_deg(D) is the half from one follower source to the centre.
 
 * always on
-XR0A sa   vdd  centre vss sky130_fd_pr__nfet_01v8 w=2.02 l=4 nf=1 ad=0.586 as=0.586 pd=4.62 ps=4.62 $ triode, 14.3 kOhm per half unit at tt
-XR0B sb   vdd  centre vss sky130_fd_pr__nfet_01v8 w=2.02 l=4 nf=1 ad=0.586 as=0.586 pd=4.62 ps=4.62 $ triode, 14.3 kOhm per half unit at tt
+XR0A sa   vtune centre vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ triode, 5 um wide so vtune stays 1.24 to 1.42 V over corners
+XR0B sb   vtune centre vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ triode, 5 um wide so vtune stays 1.24 to 1.42 V over corners
 
 * gain0 group, one unit
-XR1A sa   on0  centre vss sky130_fd_pr__nfet_01v8 w=2.02 l=4 nf=1 ad=0.586 as=0.586 pd=4.62 ps=4.62 $ equal unit
-XR1B sb   on0  centre vss sky130_fd_pr__nfet_01v8 w=2.02 l=4 nf=1 ad=0.586 as=0.586 pd=4.62 ps=4.62 $ equal unit
+XR1A sa   on0  centre vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ equal unit
+XR1B sb   on0  centre vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ equal unit
 
 * gain1 group, two units
-XR2A sa   on1  centre vss sky130_fd_pr__nfet_01v8 w=2.02 l=4 nf=1 ad=0.586 as=0.586 pd=4.62 ps=4.62 $ equal unit
-XR2B sb   on1  centre vss sky130_fd_pr__nfet_01v8 w=2.02 l=4 nf=1 ad=0.586 as=0.586 pd=4.62 ps=4.62 $ equal unit
-XR3A sa   on1  centre vss sky130_fd_pr__nfet_01v8 w=2.02 l=4 nf=1 ad=0.586 as=0.586 pd=4.62 ps=4.62 $ equal unit
-XR3B sb   on1  centre vss sky130_fd_pr__nfet_01v8 w=2.02 l=4 nf=1 ad=0.586 as=0.586 pd=4.62 ps=4.62 $ equal unit
+XR2A sa   on1  centre vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ equal unit
+XR2B sb   on1  centre vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ equal unit
+XR3A sa   on1  centre vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ equal unit
+XR3B sb   on1  centre vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ equal unit
 
 * gain2 group, four units
-XR4A sa   on2  centre vss sky130_fd_pr__nfet_01v8 w=2.02 l=4 nf=1 ad=0.586 as=0.586 pd=4.62 ps=4.62 $ equal unit
-XR4B sb   on2  centre vss sky130_fd_pr__nfet_01v8 w=2.02 l=4 nf=1 ad=0.586 as=0.586 pd=4.62 ps=4.62 $ equal unit
-XR5A sa   on2  centre vss sky130_fd_pr__nfet_01v8 w=2.02 l=4 nf=1 ad=0.586 as=0.586 pd=4.62 ps=4.62 $ equal unit
-XR5B sb   on2  centre vss sky130_fd_pr__nfet_01v8 w=2.02 l=4 nf=1 ad=0.586 as=0.586 pd=4.62 ps=4.62 $ equal unit
-XR6A sa   on2  centre vss sky130_fd_pr__nfet_01v8 w=2.02 l=4 nf=1 ad=0.586 as=0.586 pd=4.62 ps=4.62 $ equal unit
-XR6B sb   on2  centre vss sky130_fd_pr__nfet_01v8 w=2.02 l=4 nf=1 ad=0.586 as=0.586 pd=4.62 ps=4.62 $ equal unit
-XR7A sa   on2  centre vss sky130_fd_pr__nfet_01v8 w=2.02 l=4 nf=1 ad=0.586 as=0.586 pd=4.62 ps=4.62 $ equal unit
-XR7B sb   on2  centre vss sky130_fd_pr__nfet_01v8 w=2.02 l=4 nf=1 ad=0.586 as=0.586 pd=4.62 ps=4.62 $ equal unit
+XR4A sa   on2  centre vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ equal unit
+XR4B sb   on2  centre vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ equal unit
+XR5A sa   on2  centre vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ equal unit
+XR5B sb   on2  centre vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ equal unit
+XR6A sa   on2  centre vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ equal unit
+XR6B sb   on2  centre vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ equal unit
+XR7A sa   on2  centre vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ equal unit
+XR7B sb   on2  centre vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ equal unit
 
 * code inverters, a 1 turns the group off
-XG0P on0  gain0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static logic
-XG0N on0  gain0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static logic
-XG1P on1  gain1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static logic
-XG1N on1  gain1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static logic
-XG2P on2  gain2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static logic
-XG2N on2  gain2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static logic
+* The PMOS sources and wells sit on vtune, so an enabled group's gates take
+* the tuned level.
+XG0P on0  gain0 vtune vtune sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static logic
+XG0N on0  gain0 vss   vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static logic
+XG1P on1  gain1 vtune vtune sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static logic
+XG1N on1  gain1 vss   vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static logic
+XG2P on2  gain2 vtune vtune sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static logic
+XG2N on2  gain2 vss   vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static logic
+
+* ----------------------------------------------------------------------------
+* Tuning loop
+* ----------------------------------------------------------------------------
+
+* The loop sets vtune so that one array device matches a res_high_po
+* reference of the tia feedback resistor's width. Both branches return
+* through XRT, which places the replica's midpoint at 10 uA times XRS, the
+* level of the follower sources, because a triode device's chord resistance
+* equals its small-signal resistance at the mid voltage.
+XRR  rtop vtune rbase vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ replica of one array device, same size and body
+XRQ1 qtop rbase vss sky130_fd_pr__res_high_po_0p35 l=19.9 $ two 20.8 kOhm sections in parallel, R_f's width, sets 81 dB at tt
+XRQ2 qtop rbase vss sky130_fd_pr__res_high_po_0p35 l=19.9 $ second section, halves the mismatch
+XRT  rbase vss  vss sky130_fd_pr__res_high_po_0p69 l=36.25 $ 20 uA puts the replica midpoint at the follower source level
+
+* error amplifier, native input pair for its 0.45 V common mode
+XAT  otail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA tail, a twentieth of XN0
+XA1  omir  qtop otail vss sky130_fd_pr__nfet_03v3_nvt w=80 l=0.9 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ longest native bin, 72 um2 for offset
+XA2  ogate rtop otail vss sky130_fd_pr__nfet_03v3_nvt w=80 l=0.9 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ matched to XA1
+XAL1 omir  omir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=8 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 160 um2, load mismatch under 0.5 mV
+XAL2 ogate omir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=8 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ matched to XAL1
+
+* output stage, at the load's current density so ogate balances at omir
+XO   oout ogate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ twice XAL2 at twice its current
+XOS  oout nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of XAT, 0.5 uA
+
+* Miller capacitor with a nulling resistor above 1/gm of XO at every corner,
+* so the feedforward zero stays in the left half plane
+XCT  zc   oout sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ about 10 pF, loop crossing 28 to 80 kHz over corners
+XRZ1 ogate z1 vss sky130_fd_pr__res_high_po_0p35 l=24.15 $ five 25 kOhm sections of R_f's geometry
+XRZ2 z1   z2   vss sky130_fd_pr__res_high_po_0p35 l=24.15 $ series section
+XRZ3 z2   z3   vss sky130_fd_pr__res_high_po_0p35 l=24.15 $ series section
+XRZ4 z3   z4   vss sky130_fd_pr__res_high_po_0p35 l=24.15 $ series section
+XRZ5 z4   zc   vss sky130_fd_pr__res_high_po_0p35 l=24.15 $ series section
 
 * ----------------------------------------------------------------------------
 * Gain-2 mirrors
@@ -160,6 +198,19 @@ cw_refn   refn   vss 2f
 cw_refp   refp   vss 5f
 cw_refh   refh   vss 10f
 cw_refl   refl   vss 10f
+cw_vtune  vtune  vss 20f
+cw_oout   oout   vss 5f
+cw_rtop   rtop   vss 5f
+cw_qtop   qtop   vss 5f
+cw_rbase  rbase  vss 5f
+cw_otail  otail  vss 2f
+cw_omir   omir   vss 2f
+cw_ogate  ogate  vss 5f
+cw_z1     z1     vss 2f
+cw_z2     z2     vss 2f
+cw_z3     z3     vss 2f
+cw_z4     z4     vss 2f
+cw_zc     zc     vss 5f
 
 * ----------------------------------------------------------------------------
 * Loop probes
@@ -169,5 +220,7 @@ vprobe_followera ga xa   dc 0 ac 0
 iprobe_followera xa vss  dc 0 ac 0
 vprobe_followerb gb xb   dc 0 ac 0
 iprobe_followerb xb vss  dc 0 ac 0
+vprobe_tuning    vtune oout dc 0 ac 0
+iprobe_tuning    oout vss   dc 0 ac 0
 
 .ends lia_transconductor

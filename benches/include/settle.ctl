@@ -2,15 +2,16 @@
 * settle.ctl  Settling time of a power-up transient
 * ============================================================================
 * Runs inside the deck's .control block after a transient. Needs t_origin,
-* t_stop and settle_name. Supply current and preamplifier common mode are
-* held to their last 50 us, the coupled nodes to vb itself, because they
-* settle with a time constant far longer than the run.
+* t_stop and settle_name. Supply current, preamplifier common mode and the
+* tuning voltage are held to their last 50 us, the coupled nodes to vb
+* itself, because they settle with a time constant far longer than the run.
 
 .control
 let isup = -vdd#branch
 let cm = (v(xdut.pre_p) + v(xdut.pre_n)) / 2
 let dp = v(xdut.gm_p) - v(xdut.vb)
 let dn = v(xdut.gm_n) - v(xdut.vb)
+let tune = v(xdut.xgm.vtune)
 let t_end_from = $t_stop - 50u
 let t_early_from = $t_stop - 150u
 let t_early_to = $t_stop - 100u
@@ -18,10 +19,13 @@ meas tran isup_end avg isup from=$&t_end_from to=$t_stop
 meas tran cm_end avg cm from=$&t_end_from to=$t_stop
 meas tran isup_early avg isup from=$&t_early_from to=$&t_early_to
 meas tran cm_early avg cm from=$&t_early_from to=$&t_early_to
+meas tran tune_end avg tune from=$&t_end_from to=$t_stop
+meas tran tune_early avg tune from=$&t_early_from to=$&t_early_to
 
 let late_isup = vecmax((abs(isup - isup_end) gt 0.02*isup_end) * time)
 let late_cm = vecmax((abs(cm - cm_end) gt 10m) * time)
 let late_hp = vecmax(((abs(dp) gt 10m) + (abs(dn) gt 10m) gt 0) * time)
+let late_tune = vecmax((abs(tune - tune_end) gt 5m) * time)
 let late_all = late_isup
 if late_cm > late_all
   let late_all = late_cm
@@ -29,10 +33,14 @@ end
 if late_hp > late_all
   let late_all = late_hp
 end
+if late_tune > late_all
+  let late_all = late_tune
+end
 let settle_us = 1e6 * (late_all - $t_origin)
 
 * a supply current or common mode still drifting at the end has not settled
 let drift = (abs(isup_end - isup_early) gt 0.01*isup_end) + (abs(cm_end - cm_early) gt 5m)
+let drift = drift + (abs(tune_end - tune_early) gt 2m)
 if drift > 0
   let settle_us = 1e6 * ($t_stop - $t_origin)
 end
@@ -41,10 +49,13 @@ let idd_ua = 1e6 * isup_end
 let late_isup_us = 1e6 * (late_isup - $t_origin)
 let late_cm_us = 1e6 * (late_cm - $t_origin)
 let late_hp_us = 1e6 * (late_hp - $t_origin)
+let late_tune_us = 1e6 * (late_tune - $t_origin)
 echo "idd_final_ua = $&idd_ua"
 echo "preamp_cm_final_v = $&cm_end"
 echo "late_supply_us = $&late_isup_us"
 echo "late_preamp_cm_us = $&late_cm_us"
 echo "late_highpass_us = $&late_hp_us"
+echo "late_tuning_us = $&late_tune_us"
+echo "tuning_final_v = $&tune_end"
 echo "$settle_name = $&settle_us"
 .endc
