@@ -90,6 +90,6 @@ is on the pending list.
 | cells/ | one subcircuit a file: lia_bias, lia_preamp, lia_highpass, lia_transconductor, lia_tia, and the top cell lia |
 | benches/ | ngspice decks, one a figure or block; include/ holds the shared source network, load and measurements |
 | signoff/ | the configuration lia.toml, the locked limits and the pending list |
-| crossings/ | the configuration of the crossings of the ranges and the summary of their runs (`make -j4 crossings`), outside CI |
+| crossings/ | the configuration of the crossings of the ranges, run by `make -j4 crossings` outside CI |
 | tests/ | tests of the benches' measurements on ideal cells (tests/cases/) |
 | doc/ | design review table and design notes |
