@@ -9,7 +9,7 @@ BENCHES := gain noise rectify rectify_range cmrr startup power highpass transcon
            stability_preamp stability_transconductor stability_tia stability_tuning preamp \
            preamp_pair_noise tia bias
 
-.PHONY: all test measure-tests signoff lock $(BENCHES) crossings crossings-mismatch clean
+.PHONY: all test measure-tests signoff lock $(BENCHES) crossings crossings-report crossings-mismatch clean
 
 all: test
 
@@ -48,8 +48,8 @@ CROSSING_RUNS    := $(foreach corner,$(CROSSING_CORNERS),$(addprefix crossing/$(
 .PHONY: $(CROSSING_RUNS)
 
 # A run records its exit status and output, so that every run finishes. The
-# report prints what signoff printed of each run and fails on any run that
-# exited non-zero or judged no row.
+# report prints what signoff printed of each run, and fails on a run that
+# exited non-zero or printed no figures.
 $(CROSSING_RUNS): crossing/%:
 	@mkdir -p $(CROSSING_DIR)/$(*D)
 	@rm -rf $(CROSSING_DIR)/$* $(CROSSING_DIR)/$*.log $(CROSSING_DIR)/$*.rc
@@ -58,11 +58,15 @@ $(CROSSING_RUNS): crossing/%:
 	  > $(CROSSING_DIR)/$*.log 2>&1; echo $$? > $(CROSSING_DIR)/$*.rc
 
 crossings: $(CROSSING_RUNS)
+	@$(MAKE) --no-print-directory crossings-report
+
+crossings-report:
 	@status=0; for run in $(CROSSING_RUNS:crossing/%=%); do \
+	  corner=$${run%/*}; bench=$${run#*/}; \
 	  log=$(CROSSING_DIR)/$$run.log; rc=$$(cat $(CROSSING_DIR)/$$run.rc 2>/dev/null); \
-	  grep -E "^[a-z_]+ [a-z_]+: |^row " $$log; \
-	  if [ "$$rc" != 0 ]; then echo "FAILED: $$run (exit $$rc)"; status=1; fi; \
-	  grep -q "^row " $$log || { echo "FAILED: $$run judged no row"; status=1; }; \
+	  grep -E "^$$bench $$corner: |^row " $$log; \
+	  grep -q "^$$bench $$corner: " $$log || { echo "FAILED: $$run printed no figures"; status=1; }; \
+	  [ "$$rc" = 0 ] || { echo "FAILED: $$run (exit $$rc)"; status=1; }; \
 	done; exit $$status
 
 # Mismatch at the lowest-gain crossing, at two corners and, if given, at the
