@@ -2,13 +2,8 @@
 # lia_preamp.tcl  Preamplifier layout, placed and wired in batch Magic
 # ============================================================================
 
-# Devices come from the kit's generators and sit in rows. Every pin is lifted
-# by a metal2 stub into the routing channel above its row, where each net has
-# one metal3 track; nets that reach several channels get a metal4 trunk.
-# Coordinates are integer nanometres on the 5 nm grid.
-
 # ----------------------------------------------------------------------------
-# Geometry constants (nm)
+# Geometry constants (nm, on the 5 nm grid)
 # ----------------------------------------------------------------------------
 
 set tab_reach      800   ;# room beside a device for its gate tab
@@ -48,8 +43,8 @@ proc square {layer x y side} {
 }
 
 proc via1 {x y} {
-    square m1 $x $y 320
-    square m2 $x $y 320
+    square m1 $x $y $::stub_width
+    square m2 $x $y $::stub_width
     square via1 $x $y 260
 }
 
@@ -72,10 +67,10 @@ proc net_width {net} {
 
 proc partner {net} {
     foreach pair $::pairs {
-        if {[lindex $pair 0] eq $net} { return [list [lindex $pair 1] 0] }
-        if {[lindex $pair 1] eq $net} { return [list [lindex $pair 0] 1] }
+        if {[lindex $pair 0] eq $net} { return [lindex $pair 1] }
+        if {[lindex $pair 1] eq $net} { return [lindex $pair 0] }
     }
-    return {}
+    return ""
 }
 
 # ----------------------------------------------------------------------------
@@ -98,6 +93,7 @@ proc device_cell {model params} {
     return $::cells($key)
 }
 
+# Magic writes the rectangles of a .mag file in 5 nm units.
 proc read_cell {def} {
     set handle [open $def.mag]
     set lines [split [read $handle] \n]
@@ -169,7 +165,7 @@ proc mos_pins {row spec cell x0 y0 mirrored} {
         set net [expr {[lsearch $xs $cx] % 2 ? $d : $s}]
         set x [expr {$x0 + $cx}]
         set top [expr {$y0 + $y2}]
-        rect m1 [expr {$x - 160}] [expr {$top - 320}] [expr {$x + 160}] $top
+        rect m1 [expr {$x - 160}] [expr {$top - $::stub_width}] [expr {$x + 160}] $top
         add_pin $row $net $x [expr {$top - 160}]
     }
 
@@ -185,7 +181,7 @@ proc mos_pins {row spec cell x0 y0 mirrored} {
         }
         set left [expr {min($left, $tab - 160)}]
         set right [expr {max($right, $tab + 160)}]
-        rect m1 [expr {$x0 + $left}] [expr {$y0 + $level}] [expr {$x0 + $right}] [expr {$y0 + $level + 320}]
+        rect m1 [expr {$x0 + $left}] [expr {$y0 + $level}] [expr {$x0 + $right}] [expr {$y0 + $level + $::stub_width}]
         add_pin $row $g [expr {$x0 + $tab}] [expr {$y0 + $level + 160}]
     }
 }
@@ -371,6 +367,10 @@ proc ring {row net kind x1 y1 x2 y2} {
 # Channels, tracks and trunks
 # ----------------------------------------------------------------------------
 
+# Every pin is lifted by a metal2 stub into the channel above its own row,
+# where each net has one metal3 track. Nets that reach several channels are
+# joined by a metal4 trunk, which may pass over any device.
+
 proc channel {row base} {
     # pins too close for their stubs are a placement error
     set sorted [lsort -integer -index 1 $::pins($row)]
@@ -387,7 +387,7 @@ proc channel {row base} {
     foreach net $nets {
         if {$net in $order} continue
         lappend order $net
-        set other [lindex [partner $net] 0]
+        set other [partner $net]
         if {$other ne "" && $other in $nets && $other ni $order} { lappend order $other }
     }
 
@@ -451,40 +451,42 @@ proc pin_mean {net} {
 
 # Columns are searched outward from the mean of the net's pins; a pair takes
 # mirrored columns.
+proc free_column {start width y1 y2 mirrored} {
+    for {set step 0} {$step < 1000} {incr step} {
+        set x [expr {$start + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 500}]
+        if {$mirrored && abs($x) < $width} continue
+        if {![trunk_free $x $width $y1 $y2]} continue
+        if {$mirrored && ![trunk_free [expr {-$x}] $width $y1 $y2]} continue
+        return $x
+    }
+    error "no free trunk column near $start"
+}
+
 proc place_trunks {} {
     set ::trunks {}
     set nets {}
     foreach row $::rows { foreach p $::pins($row) { lappend nets [lindex $p 0] } }
-    set nets [lsort -unique $nets]
     set done {}
-    foreach net $nets {
+    foreach net [lsort -unique $nets] {
         if {$net in $done || [llength [trunk_rows $net]] < 2} continue
-        lassign [partner $net] other second
+        set other [partner $net]
         set width [net_width $net]
         lassign [trunk_extent $net] y1 y2
         if {$other ne "" && [llength [trunk_rows $other]] >= 2} {
             lassign [trunk_extent $other] o1 o2
             set y1 [expr {min($y1, $o1)}]
             set y2 [expr {max($y2, $o2)}]
-            set start [on_grid [expr {abs([pin_mean $net] - [pin_mean $other]) / 2}]]
-            set sign [expr {[pin_mean $net] < [pin_mean $other] ? -1 : 1}]
-            for {set step 0} {1} {incr step} {
-                set x [expr {$sign * ($start + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 500)}]
-                if {abs($x) < $width} continue
-                if {[trunk_free $x $width $y1 $y2] && [trunk_free [expr {-$x}] $width $y1 $y2]} break
-            }
+            set offset [expr {([pin_mean $net] - [pin_mean $other]) / 2}]
+            set x [free_column [on_grid $offset] $width $y1 $y2 1]
             lappend ::trunks [list $x $width $y1 $y2 $net] [list [expr {-$x}] $width $y1 $y2 $other]
             lappend done $net $other
         } else {
-            set start [on_grid [pin_mean $net]]
-            for {set step 0} {1} {incr step} {
-                set x [expr {$start + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 500}]
-                if {[trunk_free $x $width $y1 $y2]} break
-            }
+            set x [free_column [on_grid [pin_mean $net]] $width $y1 $y2 0]
             lappend ::trunks [list $x $width $y1 $y2 $net]
             lappend done $net
         }
     }
+
     # tracks reach out to their trunks
     foreach t $::trunks {
         lassign $t x width y1 y2 net
@@ -501,7 +503,8 @@ proc draw_wiring {} {
             lassign $p net x y
             set ty $::track($row,$net)
             via1 $x $y
-            rect m2 [expr {$x - 160}] [expr {$y - 160}] [expr {$x + 160}] $ty
+            set half [expr {$::stub_width / 2}]
+            rect m2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] $ty
             via2 $x $ty
         }
     }
@@ -568,7 +571,7 @@ proc resistors {} {
 # Sink fingers interdigitated ABBA, the reference and cascode-bias sinks of the
 # same size at the ends.
 proc sinks {} {
-    #          name     model     w    l  nf m  d      g    s
+    #        name     model     w    l  nf m  d      g    s
     set a   {xnsp     nfet_01v8 20   4  1  1  foldp  nb   degp}
     set b   {xnsn     nfet_01v8 20   4  1  1  foldn  nb   degn}
     set items [list \
@@ -588,6 +591,7 @@ proc sinks {} {
 # Regulated cascodes, their boosters and the triode sense devices, mirrored
 # about the axis; the CMFB replica sits on it.
 proc cascodes {} {
+    #   name      model     w    l  nf m  d      g    s
     row cascode single [list [list vss p {
         {xkp      nfet_01v8 12  12  1  1  vss    gcp  vss}
         {xbp      nfet_01v8  4   1  1  1  gcp    bgp  vss}
@@ -612,10 +616,11 @@ proc cascodes {} {
 # The gm2 doublet in 4/2 units: wide sides a1 and b2 (four units each) on the
 # diagonals, narrow sides a2 and b1 stacked on the axis.
 proc gm2_quad {} {
-    set a1 {xga1 nfet_01v8 4 2 1 1 outp g2p t2a}
-    set a2 {xga2 nfet_01v8 4 2 1 1 outn g2n t2a}
-    set b1 {xgb1 nfet_01v8 4 2 1 1 outp g2p t2b}
-    set b2 {xgb2 nfet_01v8 4 2 1 1 outn g2n t2b}
+    #        name model     w  l  nf m  d    g   s
+    set a1  {xga1 nfet_01v8 4  2  1  1  outp g2p t2a}
+    set a2  {xga2 nfet_01v8 4  2  1  1  outn g2n t2a}
+    set b1  {xgb1 nfet_01v8 4  2  1  1  outp g2p t2b}
+    set b2  {xgb2 nfet_01v8 4  2  1  1  outn g2n t2b}
     foreach name {lower upper} pattern {{a1 b2 a2 b2 a1} {b2 a1 b1 a1 b2}} {
         set quad {}
         foreach letter $pattern {
@@ -639,6 +644,7 @@ proc gm2_quad {} {
 
 # Bias mirrors on the axis, cascode sources and booster loads mirrored.
 proc pmos_sources {} {
+    #   name      model     w    l  nf m  d      g    s
     row sources single [list [list vdd n {
         {xplp     pfet_01v8 10   2  1  1  gcp    ib   vdd}
         {xpsp     pfet_01v8 20   2  2  1  topp   ib   vdd}
@@ -664,6 +670,7 @@ proc pmos_sources {} {
 # shorted dummy finger at each end of both rows and a tap strip beside every
 # finger pair.
 proc input_pair {} {
+    #          name  model     w  l nf m d     g    s
     set a     {xp1p  pfet_01v8 90 5 1 1 foldn inp  tail}
     set b     {xp1n  pfet_01v8 90 5 1 1 foldp inn  tail}
     set dummy {xp1d  pfet_01v8 90 5 1 1 tail  tail tail}
@@ -692,6 +699,7 @@ proc capacitors {} {
 # Build
 # ----------------------------------------------------------------------------
 
+# generated device cells are written beside the GDS and read back
 file mkdir cells
 cd cells
 load lia_preamp -force
@@ -712,8 +720,6 @@ place_trunks
 draw_wiring
 label_ports
 
-select top cell
-puts "lia_preamp: [box values]"
 cd ..
 gds write lia_preamp.gds
 quit -noprompt

@@ -12,22 +12,21 @@ import klayout.lay as lay
 
 gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/lia_preamp.gds"
 png = sys.argv[2] if len(sys.argv) > 2 else "doc/lia_preamp_layout.png"
-width = int(sys.argv[3]) if len(sys.argv) > 3 else 520
+width = int(sys.argv[3]) if len(sys.argv) > 3 else 420
 
 # ----------------------------------------------------------------------------
-# Layers shown (GDS layer, datatype, colour)
+# Layers shown (GDS layer, datatype, colour, fill pattern)
 # ----------------------------------------------------------------------------
 
 LAYERS = [
-    (64, 20, 0xB0B0B0),   # nwell
-    (65, 20, 0x2E8B2E),   # diffusion
-    (65, 44, 0x2E8B2E),   # tap
-    (66, 20, 0xD02020),   # poly
-    (67, 20, 0x6060E0),   # li
-    (68, 20, 0x2080D0),   # metal1
-    (69, 20, 0xD0A000),   # metal2
-    (70, 20, 0x10A0A0),   # metal3
-    (71, 20, 0xA040C0),   # metal4
+    (64, 20, 0x9A9A9A, 1),   # nwell
+    (65, 20, 0x2E8B2E, 5),   # diffusion
+    (65, 44, 0x2E8B2E, 0),   # tap
+    (66, 20, 0xD02020, 5),   # poly
+    (68, 20, 0x2060D0, 0),   # metal1
+    (69, 20, 0xD09000, 0),   # metal2
+    (70, 20, 0x10A0A0, 0),   # metal3
+    (71, 20, 0xA040C0, 0),   # metal4
 ]
 
 view = lay.LayoutView()
@@ -39,12 +38,12 @@ top = view.cellview(index).layout().top_cell()
 view.max_hier()
 view.clear_layers()
 
-for layer, datatype, colour in LAYERS:
+for layer, datatype, colour, pattern in LAYERS:
     props = lay.LayerPropertiesNode()
     props.source = f"{layer}/{datatype}@1"
     props.fill_color = colour
     props.frame_color = colour
-    props.dither_pattern = 1 if layer >= 69 else 0
+    props.dither_pattern = pattern
     props.transparent = True
     view.insert_layer(view.end_layers(), props)
 

@@ -28,8 +28,9 @@ kit's devices.
 The table gives the worst figure over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot)
 and, where a row says so, over 30 fixed-seed mismatch samples at tt. Every figure comes from
 transistors: the schematic of each block with estimated wire loads, simulated in ngspice by
-`signoff run signoff/lia.toml` (configuration lia, kind models). Nothing is drawn or extracted
-yet.
+`signoff run signoff/lia.toml` (configuration lia, kind models). The figures were taken before
+the preamplifier was drawn. The configuration now simulates the preamplifier from its extracted
+layout (section 5), and the other blocks are not drawn yet.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -69,7 +70,9 @@ The main job, the rectify bench at the typical corner:
 
     make rectify                 # signoff sim signoff/lia.toml rectify --corner tt
 
-Any bench at any corner: `make BENCH CORNER=ss_cold`. The tests that CI runs:
+Any bench at any corner: `make BENCH CORNER=ss_cold`. The preamplifier's layout is drawn by
+`make layout` into build/layout/lia_preamp.gds, which the chain's benches need. The tests that CI
+runs:
 
     make test                    # measurement tests, then signoff run on every configuration
 
@@ -90,5 +93,56 @@ is on the pending list.
 | cells/ | one subcircuit a file: lia_bias, lia_preamp, lia_highpass, lia_transconductor, lia_tia, and the top cell lia |
 | benches/ | ngspice decks, one a figure or block; include/ holds the shared source network, load and measurements |
 | signoff/ | the configuration lia.toml, the locked limits and the pending list |
-| tests/ | tests of the benches' measurements on ideal cells (tests/cases/) |
+| layout/ | the preamplifier's layout script for batch Magic and the script that draws its picture |
+| tests/ | tests of the benches' measurements on ideal cells (tests/cases/), planted faults (tests/faults/) |
 | doc/ | design review table and design notes |
+
+## 5 Preamplifier layout
+
+The preamplifier is drawn by layout/lia_preamp.tcl from the kit's own device generators in batch
+Magic, in a few seconds. Devices sit in rows, each inside a p-tap ring (NMOS and resistors) or
+an n-tap ring in its own n-well (PMOS). The n-wells are tied to vdd, to the tail (input pair),
+and to capp and capn (bandwidth capacitors). Every pin rises on metal2 into a channel above its
+row, where each net has one metal3 track, and metal4 trunks join the channels. Differential nets
+get mirrored tracks and trunks.
+
+![Preamplifier layout](doc/lia_preamp_layout.png)
+
+The rows, from the bottom, are listed below.
+
+| Row | Devices | Matching |
+|---|---|---|
+| res | xrnb1..4, xrsp1/2, xrsn1/2, xrvc1..4 | degeneration units ABBA with a dummy unit at each end |
+| sinks | xnb, xnsp, xnsn, xnvc | 16 fingers ABBA ×4 with a dummy finger at each end |
+| cascode | xkp/n, xbp/n, xcp/n, xncp/n, xtpp, xtpn, xtnp, xtnn, xtr1/2, xncr | mirrored about the axis |
+| gm2 lower, upper | xga1, xga2, xgb1, xgb2 in 4/2 units; xn2a/b, xn2r, xswp/n, xin | quad: a1 b2 a2 b2 a1 over b2 a1 b1 a1 b2 |
+| sources | xplp/n, xpsp/n, xpcp/n, xpb, xpnb, xpcr, xpg2, xpcb, xip | mirrored about the axis |
+| tail | xpt | |
+| pair lower, upper | xp1p, xp1n, 90/5 fingers | ABBAABBA over BAABBAAB, a dummy finger at each end, a tap strip beside every finger pair |
+| caps lower, upper | xmcp, xmcn as two nf=4 halves each | mirrored about the axis |
+
+Configuration lia_preamp (signoff/lia_preamp.toml) checks the layout. Its results at the
+time of writing are given in the following table.
+
+| Check | Result |
+|---|---|
+| Cell size | 174.4 × 568.2 µm (99,107 µm²) |
+| DRC, KLayout deck and Magic's full rules | no violation |
+| LVS | 58 devices and 17 ports match |
+| Extracted wiring capacitance | 5263 fF |
+
+The next table compares the chain with the schematic preamplifier and with the extracted one at
+tt (gain and stability_preamp benches).
+
+| Figure | Schematic | Extracted |
+|---|---|---|
+| Chain gain at 10 kHz, code 000 | 80.74 dB | 79.90 dB |
+| Code 000 gain less code 111 gain | 17.65 dB | 17.65 dB |
+| Phase margin, common-mode loop | 84 to 91° | 85.7 to 90.5° |
+| Phase margin, gm2 loop | 90 to 92° | 89.8 to 90.0° |
+| Phase margin, regulated cascodes | about 86° | 83.6 to 83.9° |
+
+The gain falls because the quad draws the wide gm2 devices in 4/2 µm units, which the model
+bins apart from the schematic's 16 µm fingers (design notes, section 1.7). The dummies of the
+input pair, the sinks and the degeneration resistors have all their terminals on one net, and
+LVS drops them.
