@@ -143,6 +143,7 @@ tt (gain and stability_preamp benches).
 | Phase margin, regulated cascodes | about 86° | 83.6 to 83.9° |
 
 The gain falls because the quad draws the wide gm2 devices in 4/2 µm units, which the model
-bins apart from the schematic's 16 µm fingers (design notes, section 1.7). The dummies of the
+bins apart from the schematic's 16 µm fingers (design notes, section 1.7). At ss_hot the chain
+gain at code 000 is 76.89 dB with the extracted preamplifier, against a lower limit of 76 dB. The dummies of the
 input pair, the sinks and the degeneration resistors have all their terminals on one net, and
 LVS drops them.
