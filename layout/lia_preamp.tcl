@@ -720,6 +720,7 @@ place_trunks
 draw_wiring
 label_ports
 
+# picture for the documents: layout/render.py (make layout-picture)
 cd ..
 gds write lia_preamp.gds
 quit -noprompt

@@ -71,8 +71,8 @@ The main job, the rectify bench at the typical corner:
     make rectify                 # signoff sim signoff/lia.toml rectify --corner tt
 
 Any bench at any corner: `make BENCH CORNER=ss_cold`. The preamplifier's layout is drawn by
-`make layout` into build/layout/lia_preamp.gds, which the chain's benches need. The tests that CI
-runs:
+`make layout` into build/layout/lia_preamp.gds, which the chain's benches need, and
+`make layout-picture` redraws doc/lia_preamp_layout.png from it. The tests that CI runs:
 
     make test                    # measurement tests, then signoff run on every configuration
 
