@@ -143,7 +143,17 @@ tt (gain and stability_preamp benches).
 | Phase margin, regulated cascodes | about 86° | 83.6 to 83.9° |
 
 The gain falls because the quad draws the wide gm2 devices in 4/2 µm units, which the model
-bins apart from the schematic's 16 µm fingers (design notes, section 1.7). At ss_hot the chain
-gain at code 000 is 76.89 dB with the extracted preamplifier, against a lower limit of 76 dB. The dummies of the
+bins apart from the schematic's 16 µm fingers (design notes, section 1.7).
+
+A full `signoff run signoff/lia.toml` with the extracted preamplifier meets every row that it
+met before, and leaves open only the rows on the pending list. The rows that moved most are
+given below, as the worst over the five corners or the 30 samples.
+
+| Row | Limit | Schematic | Extracted |
+|---|---|---|---|
+| Chain gain at 10 kHz, code 000 | 76 to 86 dB | 77.70 dB (ss_hot) | 76.89 dB (ss_hot) |
+| out − vcm at DC, 30 samples | ±100 mV | −81.5 mV | 91.9 mV |
+| Start-up, 20 µs supply ramp | at most 200 µs | 45.5 µs (tt) | 59.1 µs (ss_hot) |
+| Phase margin, regulated cascodes | at least 55° | 85.2° | 83.1° | The dummies of the
 input pair, the sinks and the degeneration resistors have all their terminals on one net, and
 LVS drops them.
