@@ -9,14 +9,14 @@ BENCHES := gain noise rectify rectify_range cmrr startup power highpass transcon
            stability_preamp stability_transconductor stability_tia stability_tuning preamp \
            preamp_pair_noise tia bias
 
-.PHONY: all test measure-tests signoff lock $(BENCHES) crossings crossings-report crossings-mismatch clean
+.PHONY: all test measure-tests signoff lock layout layout-picture $(BENCHES) crossings crossings-report crossings-mismatch clean
 
 all: test
 
 # ----------------------------------------------------------------------------
 # One bench at one corner while designing (make rectify CORNER=ss_cold)
 # ----------------------------------------------------------------------------
-$(BENCHES):
+$(BENCHES): layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
@@ -27,12 +27,27 @@ test: measure-tests signoff
 measure-tests:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# ----------------------------------------------------------------------------
+# Preamplifier layout, drawn by batch Magic into build/layout
+# ----------------------------------------------------------------------------
+MAGICRC    ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lia_preamp.tcl > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@test -s build/layout/lia_preamp.gds || { tail -20 build/layout/magic.log; exit 1; }
+
+layout-picture: layout
+	$(PYTHON_EXE) layout/render.py build/layout/lia_preamp.gds doc/lia_preamp_layout.png
 
 # ----------------------------------------------------------------------------
 # Crossings of the ranges, outside CI (make -j4 crossings)
