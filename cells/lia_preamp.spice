@@ -82,10 +82,16 @@ xpcn     outn    vcp     topn    vdd   sky130_fd_pr__pfet_01v8 w=40   l=1    nf=
 * ----------------------------------------------------------------------------
 * gm2 doublet, gates on the outputs
 * ----------------------------------------------------------------------------
-xga1     outp    g2p     t2a     vss   sky130_fd_pr__nfet_01v8 w=16   l=2          ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pair a, wide side, ratio 4
+xga1a    outp    g2p     t2a     vss   sky130_fd_pr__nfet_01v8 w=4    l=2          ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair a, wide side, four units of the narrow side for a 4:1 ratio
+xga1b    outp    g2p     t2a     vss   sky130_fd_pr__nfet_01v8 w=4    l=2          ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xga1a
+xga1c    outp    g2p     t2a     vss   sky130_fd_pr__nfet_01v8 w=4    l=2          ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xga1a
+xga1d    outp    g2p     t2a     vss   sky130_fd_pr__nfet_01v8 w=4    l=2          ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xga1a
 xga2     outn    g2n     t2a     vss   sky130_fd_pr__nfet_01v8 w=4    l=2          ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair a, narrow side
 xgb1     outp    g2p     t2b     vss   sky130_fd_pr__nfet_01v8 w=4    l=2          ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair b, narrow side
-xgb2     outn    g2n     t2b     vss   sky130_fd_pr__nfet_01v8 w=16   l=2          ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pair b, wide side, ratio 4
+xgb2a    outn    g2n     t2b     vss   sky130_fd_pr__nfet_01v8 w=4    l=2          ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair b, wide side, four units of the narrow side for a 4:1 ratio
+xgb2b    outn    g2n     t2b     vss   sky130_fd_pr__nfet_01v8 w=4    l=2          ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xgb2a
+xgb2c    outn    g2n     t2b     vss   sky130_fd_pr__nfet_01v8 w=4    l=2          ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xgb2a
+xgb2d    outn    g2n     t2b     vss   sky130_fd_pr__nfet_01v8 w=4    l=2          ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xgb2a
 xn2a     t2a     g2b     vss     vss   sky130_fd_pr__nfet_01v8 w=3    l=4          ad=0.87 as=0.87 pd=6.58 ps=6.58 $ tail a, 1/6 of xn2r
 xn2b     t2b     g2b     vss     vss   sky130_fd_pr__nfet_01v8 w=3    l=4          ad=0.87 as=0.87 pd=6.58 ps=6.58 $ tail b, matched to xn2a
 
