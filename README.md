@@ -27,42 +27,56 @@ kit's devices.
 
 The table gives the worst figure over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot)
 and, where a row says so, over 30 fixed-seed mismatch samples at tt. Every figure comes from
-transistors: the schematic of each block with estimated wire loads, simulated in ngspice by
-`signoff run signoff/lia.toml` (configuration lia, kind models). The figures were taken before
-the preamplifier was drawn. The configuration now simulates the preamplifier from its extracted
-layout (section 5), and the other blocks are not drawn yet.
+transistors, simulated in ngspice by `signoff run signoff/lia.toml` (configuration lia, kind
+models) on the commit that carries this table. The preamplifier is simulated from its extracted
+layout (capacitance only, section 5) and the other blocks from their schematics with estimated
+wire loads, so every chain row, noise and CMRR among them, has the preamplifier extracted.
+signoff labels these rows "on the schematic", because four of the five blocks are not drawn.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Chain gain at 10 kHz, code 000 | 76 to 86 dB | 77.70 dB (83.09 dB at ff_cold) | ss_hot |
-| Code 000 gain less code 111 gain | 14 to 22 dB | 17.55 dB | ss_hot |
-| Input-referred noise at 10 kHz | at most 30 nV/rtHz | 12.55 nV/rtHz | ss_hot |
-| Input-referred noise at 5 kHz (stretch) | at most 15 nV/rtHz | 13.13 nV/rtHz | tt |
-| Averaged output, 20 µV at 10 kHz, against 2·A·Vin/π | ±5% | −0.044% | ff_cold |
-| Averaged output at 5 kHz and 100 kHz, bw = 1 | ±10% | −2.14% (100 kHz) | tt |
-| Chain CMRR at 10 kHz, 30 samples | at least 60 dB | 89.8 dB | tt |
-| Phase margin, preamplifier common-mode loop | at least 55° | 81.8° | ss_cold |
-| Phase margin, preamplifier gm2 loop | at least 55° | 87.2° | ff_cold |
-| Phase margin, regulated cascodes | at least 55° | 85.2° | ss_hot |
-| Phase margin, follower loops | at least 55° | 71.8° | ss_hot |
-| Phase margin, transimpedance loop | at least 55° | 81.3° | ff_cold |
-| Start-up, 20 µs supply ramp | at most 200 µs | 45.5 µs | tt |
-| Supply power, reference running, typical | at most 1900 µW | 699 µW | tt |
+| Chain gain at 10 kHz, code 000 | 76 to 86 dB | 79.67 dB (80.99 dB at the top) | ff_hot |
+| Code 000 gain less code 111 gain | 14 to 22 dB | 17.33 dB | ss_hot |
+| Input-referred noise at 10 kHz, extracted preamplifier | at most 30 nV/rtHz | 12.55 nV/rtHz | ss_hot |
+| Input-referred noise at 5 kHz (stretch), extracted preamplifier | at most 15 nV/rtHz | 13.13 nV/rtHz | tt |
+| Averaged output, 20 µV at 10 kHz, against 2·A·Vin/π | ±5% | +0.018% | ss_cold |
+| Averaged output at 5 kHz and 100 kHz, bw = 1 | ±10% | −2.11% (100 kHz) | tt |
+| Chain CMRR at 10 kHz, 30 samples, extracted preamplifier | at least 60 dB | 89.4 dB | tt |
+| Phase margin, preamplifier common-mode loop | at least 55° | 81.9° | ss_cold |
+| Phase margin, preamplifier gm2 loop | at least 55° | 88.7° | ff_hot |
+| Phase margin, regulated cascodes | at least 55° | 83.1° | ss_hot |
+| Phase margin, follower loops | at least 55° | 71.4° | ss_cold |
+| Phase margin, transimpedance loop | at least 55° | 81.2° | ff_cold |
+| Start-up, 20 µs supply ramp | at most 200 µs | 45.6 µs | tt |
+| Supply power, reference running, typical | at most 1900 µW | 737 µW | tt |
 | Model gain against transistors, reserve, sensor recovery | | not measured, the model is not built | |
 
-The project adds rows of its own, judged in the same run.
+The drawn preamplifier has a configuration of its own, lia_preamp (kind analog), run by
+`signoff run signoff/lia_preamp.toml`. Its layout has no DRC violation, matches its schematic in
+LVS, and its row is judged on the extracted netlist.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| High-pass corner at the nominal vaj of 0.42 V | at most 2 kHz | 382 Hz | ss_hot |
-| out − vcm at DC, reference high and low, 30 samples | ±100 mV | −81.5 mV | tt |
-| Chain gain at code 000, 30 samples | 76 to 86 dB | 80.34 dB | tt |
-| Coupled nodes less vb at the operating point | ±50 mV | −9.7 mV | ff_cold |
-| Averaged output, 35 µV at 10 kHz, 30 samples | ±5% | −0.067% | tt |
-| Start-up with ibias 1 ms after the supply | at most 200 µs | 41.5 µs | ff_hot |
+| Preamplifier input noise at 10 kHz, loaded by the high-pass coupling, extracted | at most 30 nV/rtHz | 12.54 nV/rtHz | ss_hot |
+
+The project adds rows of its own, judged in the lia run.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| High-pass corner at the nominal vaj of 0.42 V | at most 2 kHz | 376 Hz | ss_hot |
+| out − vcm at DC, reference high and low, 30 samples | ±100 mV | −97.4 mV | tt |
+| Chain gain at code 000, 30 samples | 76 to 86 dB | 80.20 dB | tt |
+| Phase margin, degeneration tuning loop, codes 000 and 111 | at least 55° | 80.7° | ff_cold |
+| Coupled nodes less vb at the operating point | ±50 mV | −9.7 mV (set by ngspice's gmin) | ff_cold |
+| Averaged output, 35 µV at 10 kHz, 30 samples | ±5% | −0.036% | tt |
+| Start-up with ibias 1 ms after the supply | at most 200 µs | 37.2 µs | ss_hot |
+| Start-up after the supply is off for 190 µs | at most 200 µs | 37.6 µs | ff_hot |
 | Start-up with a 10 ms supply ramp | at most 200 µs | 600 µs, the run's end (unmet) | tt |
 
-Unmet rows and parts not yet built are listed in signoff/pending, which CI prints.
+The out − vcm row keeps 2.6 mV of margin at its worst sample. The crossings of the supply,
+temperature and process ranges are run outside CI by `make -j4 crossings` and
+`make crossings-mismatch`, and their results are in the design notes (section 6). Unmet rows and
+parts not yet built are listed in signoff/pending, which CI prints.
 
 ## 2 Use
 
@@ -80,9 +94,11 @@ Any bench at any corner: `make BENCH CORNER=ss_cold`. The preamplifier's layout 
 
 ## 3 Tools
 
-The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3 with pytest,
-and `signoff`, the sign-off command installed on the machine (`signoff help`). `signoff` builds
-nothing and judges every figure against the specification's limits in signoff/lia.limits.toml.
+The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Magic (the layout script and
+extraction), Netgen and KLayout (the layout checks), Python 3 with pytest, and `signoff`, the sign-off command installed on the machine (`signoff help`). `signoff` builds
+nothing and judges every figure against the specification's limits in signoff/lia.limits.toml and
+signoff/lia_preamp.limits.toml. The layout picture is drawn with the klayout module of
+`$PYTHON_EXE`.
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is on the pending list.
 
@@ -92,7 +108,7 @@ is on the pending list.
 |---|---|
 | cells/ | one subcircuit a file: lia_bias, lia_preamp, lia_highpass, lia_transconductor, lia_tia, and the top cell lia |
 | benches/ | ngspice decks, one a figure or block; include/ holds the shared source network, load and measurements |
-| signoff/ | the configuration lia.toml, the locked limits and the pending list |
+| signoff/ | the configurations lia.toml (the chain) and lia_preamp.toml (the drawn preamplifier), the locked limits and the pending list |
 | crossings/ | the configuration of the crossings of the ranges, run by `make -j4 crossings` outside CI |
 | layout/ | the preamplifier's layout script for batch Magic and the script that draws its picture |
 | tests/ | tests of the benches' measurements on ideal cells (tests/cases/), planted faults (tests/faults/) |
@@ -122,39 +138,21 @@ The rows, from the bottom, are listed below.
 | pair lower, upper | xp1p, xp1n, 90/5 fingers | ABBAABBA over BAABBAAB, a dummy finger at each end, a tap strip beside every finger pair |
 | caps lower, upper | xmcp, xmcn as two nf=4 halves each | mirrored about the axis |
 
-Configuration lia_preamp (signoff/lia_preamp.toml) checks the layout. Its results at the
-time of writing are given in the following table.
+Configuration lia_preamp (signoff/lia_preamp.toml) checks the layout. The results of its run
+on this commit are given in the following table.
 
 | Check | Result |
 |---|---|
 | Cell size | 174.4 × 568.2 µm (99,107 µm²) |
 | DRC, KLayout deck and Magic's full rules | no violation |
-| LVS | 58 devices and 17 ports match |
+| LVS | 64 devices and 17 ports match |
 | Extracted wiring capacitance | 5263 fF |
 
-The next table compares the chain with the schematic preamplifier and with the extracted one at
-tt (gain and stability_preamp benches).
+The dummies of the input pair, the sinks and the degeneration resistors have all their terminals
+on one net, and LVS drops them. The wide gm2 devices are written in the schematic as the four
+4/2 µm units that the quad draws, so the schematic and the extracted cell give the same chain
+gain, 80.40 dB at tt (gain bench). On the extracted wiring the regulated-cascode margin is
+83.6 to 83.9° at tt against 85.7 to 85.9° on the schematic (stability_preamp bench).
 
-| Figure | Schematic | Extracted |
-|---|---|---|
-| Chain gain at 10 kHz, code 000 | 80.74 dB | 79.90 dB |
-| Code 000 gain less code 111 gain | 17.65 dB | 17.65 dB |
-| Phase margin, common-mode loop | 84 to 91° | 85.7 to 90.5° |
-| Phase margin, gm2 loop | 90 to 92° | 89.8 to 90.0° |
-| Phase margin, regulated cascodes | about 86° | 83.6 to 83.9° |
-
-The gain falls because the quad draws the wide gm2 devices in 4/2 µm units, which the model
-bins apart from the schematic's 16 µm fingers (design notes, section 1.7).
-
-A full `signoff run signoff/lia.toml` with the extracted preamplifier meets every row that it
-met before, and leaves open only the rows on the pending list. The rows that moved most are
-given below, as the worst over the five corners or the 30 samples.
-
-| Row | Limit | Schematic | Extracted |
-|---|---|---|---|
-| Chain gain at 10 kHz, code 000 | 76 to 86 dB | 77.70 dB (ss_hot) | 76.89 dB (ss_hot) |
-| out − vcm at DC, 30 samples | ±100 mV | −81.5 mV | 91.9 mV |
-| Start-up, 20 µs supply ramp | at most 200 µs | 45.5 µs (tt) | 59.1 µs (ss_hot) |
-| Phase margin, regulated cascodes | at least 55° | 85.2° | 83.1° | The dummies of the
-input pair, the sinks and the degeneration resistors have all their terminals on one net, and
-LVS drops them.
+The planted layout fault (tests/faults/pair_dummy_gate_on_inn.patch) joins the input pair's
+dummy gates to inn, and LVS catches it.
