@@ -35,10 +35,10 @@ XPB  xb   pgate psb vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=4 ad=11.6 as=17.4 pd
 * Flipped voltage followers
 * ----------------------------------------------------------------------------
 
-XM1A xa   inp  sa  vss sky130_fd_pr__nfet_01v8 w=80 l=5 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ 400 um2 for offset, gm/I near 20
+XM1A xa   inp  sa  vss sky130_fd_pr__nfet_01v8 w=160 l=5 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9 $ 800 um2, input offset sigma near 180 uV
 XM2A sa   ga   vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 160 um2, mirror reference matched to 0.35 %
 
-XM1B xb   inn  sb  vss sky130_fd_pr__nfet_01v8 w=80 l=5 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ 400 um2 for offset, gm/I near 20
+XM1B xb   inn  sb  vss sky130_fd_pr__nfet_01v8 w=160 l=5 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9 $ matched to XM1A
 XM2B sb   gb   vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 160 um2, mirror reference matched to 0.35 %
 
 * ----------------------------------------------------------------------------
@@ -148,7 +148,7 @@ XCB  vcas vcas cbs vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd
 XRC  cbs  vss  vss sky130_fd_pr__res_high_po_0p69 l=60 $ 10 uA puts the mirror drains near 0.28 V
 XDC  vcas vss  sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF holds vcas while the gates switch
 
-XM1R vb   vb   sr  vss sky130_fd_pr__nfet_01v8 w=80 l=5 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ replica of XM1A at the same current
+XM1R vb   vb   sr  vss sky130_fd_pr__nfet_01v8 w=160 l=5 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9 $ replica of XM1A at the same current
 XRS  sr   vss  vss sky130_fd_pr__res_high_po_0p69 l=85 $ 10 uA puts the follower sources near 0.4 V, mid window
 XDB  vb   vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF against high-pass settle charge
 

@@ -11,8 +11,9 @@ it by hand (headroom, range, stability and start-up at the worst corner, and
 the budgets). A second reading of the plan added three cases (R1 to R3). The
 table below keeps each failing case, its severity, the fix and the bench or run
 of this project that covers it. Figures from this project's own runs come from
-transistors (the schematic of each block with estimated wire loads), as
-nothing is drawn or extracted yet. A bench named here is a deck under benches/,
+transistors. Sections 2 to 5 were written before the preamplifier was drawn,
+so their figures come from the schematic of each block with estimated wire
+loads. The figures of section 6 have the preamplifier extracted. A bench named here is a deck under benches/,
 run by ``signoff sim signoff/lia.toml BENCH --corner CORNER`` or by
 ``signoff run signoff/lia.toml``.
 
@@ -262,10 +263,11 @@ review. Figures named here come from the runs given in the last column.
        mismatch spread of 0.75 dB at tt.
      - Risks gain_000 at the crossings
      - The crossings and the mismatch rows at the lowest crossing were run.
-       The worst of 30 samples is 76.28 dB. The out_offset row misses at
-       ff, 1.9 V, −20 °C with res and cap high, where G(000)·R_f is largest.
-       The replica-tuned degeneration centres both (design notes, sections
-       3.3 and 6).
+       The worst of 30 samples was 76.28 dB, and out_offset missed at ff,
+       1.9 V, −20 °C with res and cap high, where G(000)·R_f was largest.
+       The replica-tuned degeneration now holds G(000)·R_f, and follower
+       inputs of 800 µm² cut the offset (design notes, sections 3.3, 3.5
+       and 6.7).
      - ``make crossings`` and ``make crossings-mismatch`` (design notes,
        section 6)
    * - F4
@@ -274,8 +276,8 @@ review. Figures named here come from the runs given in the last column.
        ss_cold and ff_cold no settle pulse comes.
      - Minor
      - The power-cycle case is a row of the project's own
-       (startup_power_cycle). It is met at the five corners, at 20.4 to
-       28.8 µs, because the coupled nodes return through the
+       (startup_power_cycle). It is met at the five corners, at 24.6 to
+       37.6 µs, because the coupled nodes return through the
        pseudo-resistors. The reset comes with the supply-valid detector.
      - startup_cases (settle_power_cycle_us, tcap_return_v,
        settle_pulse_power_cycle)
@@ -284,8 +286,9 @@ review. Figures named here come from the runs given in the last column.
        the coupled nodes 9.7 mV off vb.
      - Minor
      - Both figures are recorded (−9.7 mV at the default gmin, −0.009 mV at
-       1e-15), and the default is kept because it gives the pessimistic
-       figure (design notes, section 2.4).
+       1e-15). After the follower inputs grew, the default gmin put the
+       nodes 58.3 mV off vb at a crossing, so gmin is now 1e-15 S for every
+       bench (design notes, section 2.4).
      - gain (coupling_bias_mv), row coupling_bias
    * - F6
      - With a 10 ms supply ramp the output is not valid until over 0.6 ms

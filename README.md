@@ -31,23 +31,24 @@ transistors, simulated in ngspice by `signoff run signoff/lia.toml` (configurati
 models) on the commit that carries this table. The preamplifier is simulated from its extracted
 layout (capacitance only, section 5) and the other blocks from their schematics with estimated
 wire loads, so every chain row, noise and CMRR among them, has the preamplifier extracted.
+Every bench runs with gmin at 1e-15 S (design notes, section 2.4).
 signoff labels these rows "on the schematic", because four of the five blocks are not drawn.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Chain gain at 10 kHz, code 000 | 76 to 86 dB | 79.67 dB (80.99 dB at the top) | ff_hot |
-| Code 000 gain less code 111 gain | 14 to 22 dB | 17.33 dB | ss_hot |
+| Chain gain at 10 kHz, code 000 | 76 to 86 dB | 78.96 dB (80.46 dB at ss_cold) | ff_hot |
+| Code 000 gain less code 111 gain | 14 to 22 dB | 17.21 dB | ss_hot |
 | Input-referred noise at 10 kHz, extracted preamplifier | at most 30 nV/rtHz | 12.55 nV/rtHz | ss_hot |
 | Input-referred noise at 5 kHz (stretch), extracted preamplifier | at most 15 nV/rtHz | 13.13 nV/rtHz | tt |
-| Averaged output, 20 µV at 10 kHz, against 2·A·Vin/π | ±5% | +0.018% | ss_cold |
-| Averaged output at 5 kHz and 100 kHz, bw = 1 | ±10% | −2.11% (100 kHz) | tt |
-| Chain CMRR at 10 kHz, 30 samples, extracted preamplifier | at least 60 dB | 89.4 dB | tt |
-| Phase margin, preamplifier common-mode loop | at least 55° | 81.9° | ss_cold |
-| Phase margin, preamplifier gm2 loop | at least 55° | 88.7° | ff_hot |
-| Phase margin, regulated cascodes | at least 55° | 83.1° | ss_hot |
-| Phase margin, follower loops | at least 55° | 71.4° | ss_cold |
+| Averaged output, 20 µV at 10 kHz, against 2·A·Vin/π | ±5% | +0.016% | ss_cold |
+| Averaged output at 5 kHz and 100 kHz, bw = 1 | ±10% | −2.98% (100 kHz) | tt |
+| Chain CMRR at 10 kHz, 30 samples, extracted preamplifier | at least 60 dB | 89.3 dB | tt |
+| Phase margin, preamplifier common-mode loop | at least 55° | 83.1° | ss_cold |
+| Phase margin, preamplifier gm2 loop | at least 55° | 85.6° | ff_hot |
+| Phase margin, regulated cascodes | at least 55° | 83.0° | ss_hot |
+| Phase margin, follower loops | at least 55° | 63.7° | ss_cold |
 | Phase margin, transimpedance loop | at least 55° | 81.2° | ff_cold |
-| Start-up, 20 µs supply ramp | at most 200 µs | 45.6 µs | tt |
+| Start-up, 20 µs supply ramp | at most 200 µs | 59.1 µs | ss_hot |
 | Supply power, reference running, typical | at most 1900 µW | 737 µW | tt |
 | Model gain against transistors, reserve, sensor recovery | | not measured, the model is not built | |
 
@@ -63,17 +64,17 @@ The project adds rows of its own, judged in the lia run.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| High-pass corner at the nominal vaj of 0.42 V | at most 2 kHz | 376 Hz | ss_hot |
-| out − vcm at DC, reference high and low, 30 samples | ±100 mV | −97.4 mV | tt |
-| Chain gain at code 000, 30 samples | 76 to 86 dB | 80.20 dB | tt |
+| High-pass corner at the nominal vaj of 0.42 V | at most 2 kHz | 195 Hz (23 Hz at tt) | ss_hot |
+| out − vcm at DC, reference high and low, 30 samples | ±100 mV | −69.7 mV | tt |
+| Chain gain at code 000, 30 samples | 76 to 86 dB | 79.59 dB | tt |
 | Phase margin, degeneration tuning loop, codes 000 and 111 | at least 55° | 80.7° | ff_cold |
-| Coupled nodes less vb at the operating point | ±50 mV | −9.7 mV (set by ngspice's gmin) | ff_cold |
-| Averaged output, 35 µV at 10 kHz, 30 samples | ±5% | −0.036% | tt |
-| Start-up with ibias 1 ms after the supply | at most 200 µs | 37.2 µs | ss_hot |
+| Coupled nodes less vb at the operating point | ±50 mV | −0.043 mV | ff_hot |
+| Averaged output, 35 µV at 10 kHz, 30 samples | ±5% | −0.044% | tt |
+| Start-up with ibias 1 ms after the supply | at most 200 µs | 41.5 µs | ff_hot |
 | Start-up after the supply is off for 190 µs | at most 200 µs | 37.6 µs | ff_hot |
-| Start-up with a 10 ms supply ramp | at most 200 µs | 600 µs, the run's end (unmet) | tt |
+| Start-up with a 10 ms supply ramp | at most 200 µs | 600 µs, the run's end (unmet) | every corner |
 
-The out − vcm row keeps 2.6 mV of margin at its worst sample. The crossings of the supply,
+The crossings of the supply,
 temperature and process ranges are run outside CI by `make -j4 crossings` and
 `make crossings-mismatch`, and their results are in the design notes (section 6). Unmet rows and
 parts not yet built are listed in signoff/pending, which CI prints.
