@@ -32,7 +32,8 @@ models) on the commit that carries this table. The preamplifier is simulated fro
 layout (capacitance only, section 5) and the other blocks from their schematics with estimated
 wire loads, so every chain row, noise and CMRR among them, has the preamplifier extracted.
 Every bench runs with gmin at 1e-15 S (design notes, section 2.4).
-signoff labels these rows "on the schematic", because four of the five blocks are not drawn.
+signoff's own table marks these rows "on the schematic", and its run notes name the four blocks
+that are simulated from their SPICE netlists with no layout extracted.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -78,6 +79,11 @@ The crossings of the supply,
 temperature and process ranges are run outside CI by `make -j4 crossings` and
 `make crossings-mismatch`, and their results are in the design notes (section 6). Unmet rows and
 parts not yet built are listed in signoff/pending, which CI prints.
+
+Two planted faults, patches under tests/faults/ that signoff applies to a copy of the project,
+must be caught in every run. tia_miller_on_diode returns the tia's Miller network to the wrong
+drain of its input stage, and the transimpedance margin row catches it. pair_dummy_gate_on_inn
+joins the input pair's dummy gates to inn in the layout script, and LVS catches it.
 
 ## 2 Use
 
