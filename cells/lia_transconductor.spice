@@ -35,7 +35,7 @@ XPB  xb   pgate psb vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=4 ad=11.6 as=17.4 pd
 * Flipped voltage followers
 * ----------------------------------------------------------------------------
 
-XM1A xa   inp  sa  vss sky130_fd_pr__nfet_01v8 w=160 l=5 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9 $ 800 um2, input offset sigma near 180 uV
+XM1A xa   inp  sa  vss sky130_fd_pr__nfet_01v8 w=160 l=5 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9 $ 800 um2, input offset sigma near 190 uV
 XM2A sa   ga   vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 160 um2, mirror reference matched to 0.35 %
 
 XM1B xb   inn  sb  vss sky130_fd_pr__nfet_01v8 w=160 l=5 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9 $ matched to XM1A
@@ -92,8 +92,8 @@ XG2N on2  gain2 vss   vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 a
 * level of the follower sources, because a triode device's chord resistance
 * equals its small-signal resistance at the mid voltage.
 XRR  rtop vtune rbase vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ replica of one array device, same size and body
-XRQ1 qtop rbase vss sky130_fd_pr__res_high_po_0p35 l=19.9 $ two 20.8 kOhm sections in parallel, R_f's width, sets 81 dB at tt
-XRQ2 qtop rbase vss sky130_fd_pr__res_high_po_0p35 l=19.9 $ second section, halves the mismatch
+XRQ1 qtop rbase vss sky130_fd_pr__res_high_po_0p35 l=19.9 $ two 20.8 kOhm sections in parallel, R_f's width, set G(000) near 1.2 mS at tt
+XRQ2 qtop rbase vss sky130_fd_pr__res_high_po_0p35 l=19.9 $ second section, lowers the mismatch by a factor of 1.4
 XRT  rbase vss  vss sky130_fd_pr__res_high_po_0p69 l=36.25 $ 20 uA puts the replica midpoint at the follower source level
 
 * error amplifier, native input pair for its 0.45 V common mode
