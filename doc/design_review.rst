@@ -256,7 +256,8 @@ review. Figures named here come from the runs given in the last column.
      - Ideal cells with known two-pole loops, a different answer for each
        loop, and cells whose loop stays below unity, which must void the
        run.
-     - tests/test_stability.py (four tests)
+     - tests/test_stability.py (five tests, one of them for the tuning
+       loop of stability_tuning)
    * - F3
      - The code-000 gain reads 76.67 dB at ss, 1.7 V, 85 °C with res and cap
        low, and 84.39 dB at ff, 1.9 V, −20 °C with them high, against a

@@ -42,6 +42,13 @@ def test_preamp_loops_known_answer(run_deck):
             assert figures[f"t0_{loop}_{tag}_db"] == pytest.approx([gain], abs=0.1)
 
 
+# tuning loop at code 000, then at code 111: unity (Hz), margin (deg)
+TUNING_LOOPS = [
+    (48.577e3, 77.527),
+    (126.71e3, 58.096),
+]
+
+
 def test_follower_loops_known_answer(run_deck):
     result, figures = run_deck(
         "stability_transconductor",
@@ -72,3 +79,13 @@ def test_follower_loop_below_unity_fails(run_deck):
     assert result.returncode != 0
     assert figures["pm_follower_deg"] == pytest.approx(
         [FOLLOWER_LOOPS[0][1], FOLLOWER_LOOPS[2][1]], abs=MARGIN_DEG)
+
+
+def test_tuning_loop_known_answer(run_deck):
+    result, figures = run_deck(
+        "stability_tuning",
+        {"lia_transconductor": "tests/cases/two_pole_follower/lia_transconductor.spice"})
+    assert result.returncode == 0, result.stdout + result.stderr
+    unities, margins = zip(*TUNING_LOOPS)
+    assert figures["ugf_tuning_khz"] == pytest.approx([unity / 1e3 for unity in unities], rel=UNITY_REL)
+    assert figures["pm_tuning_deg"] == pytest.approx(list(margins), abs=MARGIN_DEG)

@@ -18,6 +18,10 @@
 * Each x node is driven through 1 kOhm and each gate has 1 kOhm to an AC
 * ground, so that the current injection carries as much weight as the
 * voltage injection. The loop keeps half of the source gain (200 and 40).
+*
+* The tuning loop from oout to vtune is built the same way, with T0 = 50
+* (150 at code 111), f1 = 1 kHz and f2 = 200 kHz: unity at 48.58 kHz with
+* 77.53 degrees, and at code 111 126.7 kHz with 58.10 degrees.
 .subckt lia_transconductor vdd vss inp inn ref gain2 gain1 gain0 iout vb ib
 vbias  vb vss 0.95
 bg     iout vss i = 2/1780*(v(inp)-v(inn))*(2*v(ref,vss)/v(vdd,vss)-1)*(1-(4*v(gain2,vss)+2*v(gain1,vss)+v(gain0,vss))/v(vdd,vss)/8)
@@ -50,10 +54,26 @@ rxb    b4 xb 1k
 rgb    gb gref 1k
 
 * ----------------------------------------------------------------------------
+* Tuning loop around 1.3 V
+* ----------------------------------------------------------------------------
+vtref  tref vss 1.3
+bt0    t0 vss v = 100*v(k)*(v(tref) - v(vtune))
+rt1    t0 t1 1k
+ct1    t1 vss 159.1549n
+et2    t2 vss t1 vss 1
+rt3    t2 t3 1k
+ct3    t3 vss 795.7747p
+et4    t4 tref t3 vss 1
+rxt    t4 oout 1k
+rgt    vtune tref 1k
+
+* ----------------------------------------------------------------------------
 * Loop probes
 * ----------------------------------------------------------------------------
 vprobe_followera ga xa   dc 0 ac 0
 iprobe_followera xa vss  dc 0 ac 0
 vprobe_followerb gb xb   dc 0 ac 0
 iprobe_followerb xb vss  dc 0 ac 0
+vprobe_tuning    vtune oout dc 0 ac 0
+iprobe_tuning    oout vss   dc 0 ac 0
 .ends lia_transconductor
