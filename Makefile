@@ -9,14 +9,14 @@ BENCHES := gain noise rectify rectify_range cmrr startup power highpass transcon
            stability_preamp stability_transconductor stability_tia stability_tuning preamp \
            preamp_pair_noise tia bias
 
-.PHONY: all test measure-tests signoff lock layout layout-picture $(BENCHES) crossings crossings-report crossings-mismatch clean
+.PHONY: all test measure-tests signoff lock layout models model layout-picture $(BENCHES) crossings crossings-report crossings-mismatch clean
 
 all: test
 
 # ----------------------------------------------------------------------------
 # One bench at one corner while designing (make rectify CORNER=ss_cold)
 # ----------------------------------------------------------------------------
-$(BENCHES): layout
+$(BENCHES): layout models
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
@@ -24,15 +24,30 @@ $(BENCHES): layout
 # ----------------------------------------------------------------------------
 test: measure-tests signoff
 
-measure-tests:
+measure-tests: models
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout models
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# ----------------------------------------------------------------------------
+# Behavioural models, compiled by OpenVAF into build/models
+# ----------------------------------------------------------------------------
+MODEL_SOURCES := $(wildcard models/*.va)
+MODEL_OBJECTS := $(MODEL_SOURCES:models/%.va=build/models/%.osdi)
+
+models: $(MODEL_OBJECTS)
+
+build/models/%.osdi: models/%.va
+	@mkdir -p build/models
+	openvaf $< -o $@
+
+model: layout models
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
 # Preamplifier layout, drawn by batch Magic into build/layout
