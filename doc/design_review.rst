@@ -54,7 +54,7 @@ The findings are listed in the order in which they were raised.
        One nominal vaj is held at every corner. Pseudo-resistor wells sit on
        their middle node.
      - highpass (f_HP at the nominal vaj, vaj for 500 Hz), row f_hp_max,
-       gain at ff_hot
+       gain at ff_hot, model (f_HP against vaj fitted at every corner)
    * - 4
      - Figures were referred to the excitation ahead of the 1 kOhm divider, so
        gain read 6 dB low and noise 6 dB high.
@@ -106,7 +106,7 @@ The findings are listed in the order in which they were raised.
      - Risks gain_000, model_gain
      - NMOS gm2 pair, gain (I1·n_n)/(I2·n_p), with the slope-factor ratio on
        its own budget line.
-     - gain at every corner
+     - gain at every corner, model (row model_gain)
    * - 11
      - The transconductor's offset comes after the high-pass and reaches out
        multiplied by 112. With 10 µm² followers the worst of 30 samples put
@@ -114,7 +114,8 @@ The findings are listed in the order in which they were raised.
      - Risks cmrr and full scale
      - Follower input devices of at least 140 µm², mirrors matched to about
        0.3%, an offset budget of 0.1 V at out.
-     - cmrr (out − vcm per sample), row out_offset
+     - cmrr (out − vcm per sample), row out_offset, model (offsets of the
+       preamplifier, transconductor and tia taken into the model)
    * - R1
      - A preamplifier imbalance of about 1.6 µA saturates a gm2 pair whose
        tail is 1.6 µA, and no row ran the gain with mismatch.
