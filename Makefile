@@ -112,3 +112,34 @@ lock:
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Datasheet plots, sweeps outside CI (make -j5 plots)
+# ----------------------------------------------------------------------------
+PLOT_CONFIG := plots/lia_plots.toml
+PLOT_DIR    := build/plots
+PLOT_RUNS   := plot/gain_sweep/tt plot/noise_sweep/tt plot/highpass_sweep/tt \
+               plot/highpass_sweep/ss_hot plot/highpass_sweep/ff_cold
+LINEARITY   ?= build/records/linearity.csv
+
+.PHONY: plots $(PLOT_RUNS)
+
+$(PLOT_RUNS): plot/%: layout
+	rm -rf $(PLOT_DIR)/$(*D)_$(*F)
+	signoff sim $(PLOT_CONFIG) $(*D) --corner $(*F) --out $(PLOT_DIR)/$(*D)_$(*F)
+
+plots: $(PLOT_RUNS)
+	$(PYTHON) scripts/plots.py --runs $(PLOT_DIR) --linearity $(LINEARITY) --output doc \
+	  --highpass-corners tt ss_hot ff_cold
+
+# ----------------------------------------------------------------------------
+# Datasheet from the last sign-off runs and the plot runs
+# ----------------------------------------------------------------------------
+CHAIN_RUN  ?= build/signoff/lia
+PREAMP_RUN ?= build/signoff/lia_preamp
+
+.PHONY: datasheet
+
+datasheet:
+	$(PYTHON) scripts/datasheet.py --chain $(CHAIN_RUN) --preamp $(PREAMP_RUN) \
+	  --plots $(PLOT_DIR) --output doc/datasheet.md
