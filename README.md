@@ -30,8 +30,8 @@ the last runs of both configurations and the plots of `make plots`.
 ## 1 Results
 
 The table gives the worst figure over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot)
-and, where a row says so, over 30 fixed-seed mismatch samples at tt. Every figure comes from
-transistors, simulated in ngspice by `signoff run signoff/lia.toml` (configuration lia, kind
+and, where a row says so, over 30 fixed-seed mismatch samples at tt. Every figure but the three
+marked model comes from transistors, simulated in ngspice by `signoff run signoff/lia.toml` (configuration lia, kind
 models) on the commit that carries this table. The preamplifier is simulated from its extracted
 layout (capacitance only, section 5) and the other blocks from their schematics with estimated
 wire loads, so every chain row, noise and CMRR among them, has the preamplifier extracted.
@@ -55,7 +55,9 @@ that are simulated from their SPICE netlists with no layout extracted.
 | Phase margin, transimpedance loop | at least 55° | 81.2° | ff_cold |
 | Start-up, 20 µs supply ramp | at most 200 µs | 59.1 µs | ss_hot |
 | Supply power, reference running, typical | at most 1900 µW | 737 µW | tt |
-| Model gain against transistors, reserve, sensor recovery | | not measured, the model is not built | |
+| Model code-000 gain less transistor chain gain (model) | ±1 dB | +0.15 dB | ss_hot |
+| Reserve, 200 nV beside a 20 µV tone at 13 kHz, after 0.5 s (model) | ±10% | −0.14% | tt |
+| Sensor recovered from 100 Ω to 10 kΩ (stretch, model) | ±2% | −0.028% | tt |
 
 The drawn preamplifier has a configuration of its own, lia_preamp (kind analog), run by
 `signoff run signoff/lia_preamp.toml`. Its layout has no DRC violation, matches its schematic in
@@ -78,16 +80,21 @@ The project adds rows of its own, judged in the lia run.
 | Start-up with ibias 1 ms after the supply | at most 200 µs | 41.5 µs | ff_hot |
 | Start-up after the supply is off for 190 µs | at most 200 µs | 37.6 µs | ff_hot |
 | Start-up with a 10 ms supply ramp | at most 200 µs | 600 µs, the run's end (unmet) | every corner |
+| Transconductance per code against G(D) = 2·(8 − D)/(8·R_deg), worst code | ±5% | +1.93% | ss_hot |
 
 The crossings of the supply,
 temperature and process ranges are run outside CI by `make -j4 crossings` and
 `make crossings-mismatch`, and their results are in the design notes (section 6). Unmet rows and
 parts not yet built are listed in signoff/pending, which CI prints.
 
-Two planted faults, patches under tests/faults/ that signoff applies to a copy of the project,
+Three planted faults, patches under tests/faults/ that signoff applies to a copy of the project,
 must be caught in every run. tia_miller_on_diode returns the tia's Miller network to the wrong
-drain of its input stage, and the transimpedance margin row catches it. pair_dummy_gate_on_inn
-joins the input pair's dummy gates to inn in the layout script, and LVS catches it.
+drain of its input stage, and the transimpedance margin row catches it. gain2_unit_left_out
+leaves the last unit of the gain2 group out of the degeneration array, which moves the fitted
+R_deg of the model from 1.645 to 1.791 kΩ at tt and the transconductance of codes 000 to 011
+off the G(D) law by up to −12.8%, so row code_law catches it at every corner.
+pair_dummy_gate_on_inn joins the input pair's dummy gates to inn in the layout script, and LVS
+catches it.
 
 ## 2 Use
 
@@ -103,6 +110,10 @@ Any bench at any corner: `make BENCH CORNER=ss_cold`. The preamplifier's layout 
 
 `.ci/run` installs what the checks use and calls `make test`.
 
+The model bench at one corner, and the records too long for CI, which run on the model:
+
+    make model CORNER=ss_hot     # signoff sim signoff/lia.toml model --corner ss_hot
+
 The datasheet is made in two steps outside CI. `make -j5 plots` runs the sweeps of
 plots/lia_plots.toml (the chain's configuration with the plot benches of benches/plots/ added)
 into build/plots and draws the PNG files in doc/. Its linearity plot reads
@@ -114,7 +125,8 @@ build/signoff/lia_preamp and build/plots (other run folders with `CHAIN_RUN=` an
 ## 3 Tools
 
 The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Magic (the layout script and
-extraction), Netgen and KLayout (the layout checks), Python 3 with pytest, and `signoff`, the sign-off command installed on the machine (`signoff help`). `signoff` builds
+extraction), Netgen and KLayout (the layout checks), OpenVAF (the Verilog-A models), Python 3
+with pytest, numpy and scipy, and `signoff`, the sign-off command installed on the machine (`signoff help`). `signoff` builds
 nothing and judges every figure against the specification's limits in signoff/lia.limits.toml and
 signoff/lia_preamp.limits.toml. The layout picture is drawn with the klayout module of
 `$PYTHON_EXE`. `make plots` needs matplotlib (`python3 -m pip install matplotlib`), which CI
@@ -127,10 +139,12 @@ is on the pending list.
 | Path | Content |
 |---|---|
 | cells/ | one subcircuit a file: lia_bias, lia_preamp, lia_highpass, lia_transconductor, lia_tia, and the top cell lia |
-| benches/ | ngspice decks, one a figure or block; include/ holds the shared source network, load and measurements |
+| benches/ | ngspice decks, one a figure or block; include/ holds the shared source network, load and measurements; model/ holds the model bench's decks, plots/ the datasheet's sweeps |
 | signoff/ | the configurations lia.toml (the chain) and lia_preamp.toml (the drawn preamplifier), the locked limits and the pending list |
 | crossings/ | the configuration of the crossings of the ranges, run by `make -j4 crossings` outside CI |
 | layout/ | the preamplifier's layout script for batch Magic and the script that draws its picture |
+| models/ | the Verilog-A block models and the top-cell model lia_model |
+| modelfit/ | the model bench: block runs, parameter fit, model runs and readout (`python3 -m modelfit`) |
 | tests/ | tests of the benches' measurements on ideal cells (tests/cases/), of the datasheet generator, planted faults (tests/faults/) |
 | plots/ | the configuration of the datasheet's plot sweeps, run by `make plots` outside CI |
 | scripts/ | the datasheet generator and the plot script |
@@ -178,3 +192,28 @@ gain, 80.40 dB at tt (gain bench). On the extracted wiring the regulated-cascode
 
 The planted layout fault (tests/faults/pair_dummy_gate_on_inn.patch) joins the input pair's
 dummy gates to inn, and LVS catches it.
+
+## 6 Behavioural model
+
+Each block has a Verilog-A model under models/, compiled by OpenVAF into build/models
+(`make models`) and loaded by ngspice through signoff's [spice] osdi list. The top-cell model
+lia_model (models/lia_model.spice) wires them as lia does and has the same pins. The models are
+continuous-time: poles are internal nodes with ddt, and the reference and code pins act through
+tanh of their voltage, so nothing in them switches.
+
+| Model | Equations | Parameters fitted |
+|---|---|---|
+| lia_preamp_model | A/((1 + s/ω_bw)(1 + s/ω_2)), ω_bw from the bw pin; input noise v_n²(1 + f_c/f); input offset; smooth clip at ±V_clip | gain, f_bw0, f_bw1, f_second, vn_white, f_flicker, vos, vclip, vocm |
+| lia_highpass_model | passband·s/(s + ω_hp), f_hp = f_floor + f_vaj·exp((vaj_ref − vaj)/v_slope) | f_floor, f_vaj, v_slope, passband |
+| lia_transconductor_model | I_out = tanh((ref − VDD/2)/v_ref)·2·V_in·(8 − D)/(8·R_deg) + I_os | r_deg, i_offset, vb_level |
+| lia_tia_model | out − vcm = R_f·I_in/(1 + s/ω_tia) + V_os, held between out_min and out_max | r_f, f_pole, out_max, out_min, out_offset |
+| lia_bias_model | vcm = ratio·VDD | vcm_ratio |
+
+The model bench `model` (`make model CORNER=tt`, or `python3 -m modelfit` under signoff) runs
+at every corner. It simulates the blocks through signoff's header and netlist of that corner
+(decks under benches/model/), fits the parameters with numpy and scipy (modelfit/fit.py),
+writes them as .model cards into its run folder (model_fit.spice), and simulates the model chain.
+A parameter outside its physical range, or any failed simulation, fails the bench. It prints
+the model's code-000 gain against the transistor chain's, the reserve and sensor figures, and the
+departure of the transconductance per code from the G(D) law. The model's noise sources act in
+.noise only, because ngspice devices are silent in transient.
