@@ -127,3 +127,37 @@ lock:
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Long model records, outside CI (make records CORNER=tt)
+# ----------------------------------------------------------------------------
+RECORD_DIR     := build/records
+RECORD_FIT_DIR := $(RECORD_DIR)/fit_$(CORNER)
+RECORD_FIT     := $(RECORD_FIT_DIR)/spec/model/$(CORNER)/model_fit.spice
+RECORD_SOURCES := $(wildcard models/*.va cells/*.spice modelfit/*.py)
+RECORD_NAMES   := linearity reserve sensor
+
+.PHONY: records $(RECORD_NAMES:%=record-%)
+
+# The model bench runs again only when the fit is missing or older than the
+# models, cells or fit scripts. A failed bench leaves no fit behind.
+$(RECORD_FIT): $(RECORD_SOURCES) $(MODEL_OBJECTS)
+	@test -s build/layout/lia_preamp.gds || $(MAKE) --no-print-directory layout
+	rm -rf $(RECORD_FIT_DIR)
+	signoff sim $(CONFIG) model --corner $(CORNER) --out $(RECORD_FIT_DIR) \
+	  || { rm -f $@; exit 1; }
+	@test -s $@ || { echo "no model fit in $(RECORD_FIT_DIR)"; exit 1; }
+
+$(RECORD_NAMES:%=record-%): record-%: $(RECORD_FIT) $(MODEL_OBJECTS)
+	$(PYTHON) -m modelfit.records $* --fit $(RECORD_FIT_DIR) --out $(RECORD_DIR)
+
+# Every record runs even when one fails, and the summary names the failures.
+records: $(RECORD_FIT) $(MODEL_OBJECTS)
+	@status=0; for name in $(RECORD_NAMES); do \
+	  echo "$(PYTHON) -m modelfit.records $$name --fit $(RECORD_FIT_DIR) --out $(RECORD_DIR)"; \
+	  $(PYTHON) -m modelfit.records $$name --fit $(RECORD_FIT_DIR) --out $(RECORD_DIR) || status=1; \
+	done; \
+	echo "== records $(CORNER)"; \
+	for name in $(RECORD_NAMES); do \
+	  cat $(RECORD_DIR)/$$name.txt 2>/dev/null || echo "$$name $(CORNER): FAILED, no result"; \
+	done; exit $$status
