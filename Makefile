@@ -150,14 +150,15 @@ plots: $(PLOT_RUNS)
 # ----------------------------------------------------------------------------
 # Datasheet from the last sign-off runs and the plot runs
 # ----------------------------------------------------------------------------
-CHAIN_RUN  ?= build/signoff/lia
-PREAMP_RUN ?= build/signoff/lia_preamp
+CHAIN_RUN   ?= build/signoff/lia
+PREAMP_RUN  ?= build/signoff/lia_preamp
+RECORDS_RUN ?= build/records
 
 .PHONY: datasheet
 
 datasheet:
 	$(PYTHON) scripts/datasheet.py --chain $(CHAIN_RUN) --preamp $(PREAMP_RUN) \
-	  --plots $(PLOT_DIR) --output doc/datasheet.md
+	  --plots $(PLOT_DIR) --records $(RECORDS_RUN) --output doc/datasheet.md
 
 # ----------------------------------------------------------------------------
 # Long model records, outside CI (make records CORNER=tt)

@@ -372,6 +372,51 @@ def notes_text(notes):
 # Plot runs
 # ----------------------------------------------------------------------------
 
+RESERVE_LIMIT_PCT = 10
+
+
+def largest_passing_tone(rows):
+    """Largest tone whose reading is within the limit, below every tone that failed."""
+    if not rows:
+        raise DatasheetError("the reserve record holds no tone")
+    failing = [tone for tone, error in rows if abs(error) > RESERVE_LIMIT_PCT]
+    ceiling = min(failing) if failing else math.inf
+    passing = [tone for tone, error in rows if abs(error) <= RESERVE_LIMIT_PCT and tone < ceiling]
+    if not passing:
+        raise DatasheetError("no tone of the reserve record keeps the reading within 10%")
+    return max(passing)
+
+
+def reserve_record(records):
+    """The dynamic reserve record of the model (make record-reserve), or None."""
+    path = records / "reserve.csv"
+    if not path.exists():
+        return None
+    try:
+        lines = path.read_text().split()
+        if lines[0] != "tone_v,error_pct":
+            raise ValueError("header")
+        rows = [tuple(float(field) for field in line.split(",")) for line in lines[1:]]
+        if any(len(row) != 2 or not all(math.isfinite(value) for value in row) for row in rows):
+            raise ValueError("row")
+    except (IndexError, ValueError):
+        raise DatasheetError(f"{path}: unreadable reserve record") from None
+    tone = largest_passing_tone(rows)
+    stamp = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc)
+    corner = "tt"
+    summary = records / "reserve.txt"
+    if summary.exists():
+        first = summary.read_text().split()
+        if len(first) > 1 and first[0] == "reserve":
+            corner = first[1].rstrip(":")
+    return {
+        "tone_v": tone,
+        "error_pct": dict(rows)[tone],
+        "label": (f"model, `make record-reserve CORNER={corner}`, table {path.as_posix()}, "
+                  f"{stamp:%Y-%m-%d %H:%M} UTC (file time)"),
+    }
+
+
 def plot_run(plots, bench, corner):
     log = plots / f"{bench}_{corner}" / "spec" / bench / corner / "run.log"
     if not log.exists():
@@ -446,7 +491,7 @@ def typical_of(run, name):
     return summary.get("typical")
 
 
-def ip_figures(chain, gain_run):
+def ip_figures(chain, gain_run, reserve_run=None):
     figures = {}
     gain_000 = typical_of(chain, "gain_000")
     step_111 = typical_of(chain, "gain_step_111")
@@ -473,7 +518,18 @@ def ip_figures(chain, gain_run):
         figures["reserve_db"] = 20 * math.log10(RESERVE_TONE_V / RESERVE_SIGNAL_V)
         figures["reserve_error"] = worst["value"]
         figures["resolution_v"] = RESERVE_SIGNAL_V
+        figures["reserve_source"] = "A"
+
+    # the long record finds the largest tone, so it replaces the row's 40 dB
+    if reserve_run and "reserve_db" in figures:
+        figures["reserve_db"] = 20 * math.log10(reserve_run["tone_v"] / RESERVE_SIGNAL_V)
+        figures["reserve_error"] = reserve_run["error_pct"]
+        figures["reserve_source"] = "C"
     return figures
+
+
+def reserve_tone_text(reserve_run):
+    return f"{reserve_run['tone_v'] * 1e6:.3g} µV at the pins"
 
 
 def join_words(words):
@@ -487,8 +543,8 @@ def noise_text(figures):
     return ", ".join(parts) + " (A)" if parts else NOT_MEASURED
 
 
-def comparison_section(chain, gain_run):
-    figures = ip_figures(chain, gain_run)
+def comparison_section(chain, gain_run, reserve_run=None):
+    figures = ip_figures(chain, gain_run, reserve_run)
     missing = NOT_MEASURED
 
     ip = {
@@ -499,7 +555,8 @@ def comparison_section(chain, gain_run):
         "bandwidth": (f"{figures['bandwidth_hz'] / 1e3:.0f} (B)"
                       if "bandwidth_hz" in figures else missing),
         "noise": noise_text(figures),
-        "reserve": (f"{figures['reserve_db']:.1f} at ε_r = {figures['reserve_error']:.2g} % (A)"
+        "reserve": (f"{figures['reserve_db']:.1f} at ε_r = {figures['reserve_error']:.2g} % "
+                    f"({figures['reserve_source']})"
                     if "reserve_db" in figures else f"{missing} (model)"),
         "resolution": (f"{figures['resolution_v'] * 1e6:.1f} (A)"
                        if "resolution_v" in figures else f"{missing} (model)"),
@@ -508,7 +565,7 @@ def comparison_section(chain, gain_run):
     terms = ("reserve_db", "bandwidth_hz", "resolution_v", "power_w")
     if all(term in figures for term in terms):
         ip_fom = figure_of_merit(*(figures[term] for term in terms))
-        ip["fom"] = f"{ip_fom:.1f} (A, B)"
+        ip["fom"] = f"{ip_fom:.1f} (A, B{', C' if figures['reserve_source'] == 'C' else ''})"
     else:
         ip["fom"] = missing
 
@@ -567,6 +624,10 @@ def comparison_section(chain, gain_run):
     else:
         sources.append("(B) the gain_sweep plot run was not found, so the bandwidth is not "
                        "measured (`make plots`).")
+    if reserve_run:
+        sources.append("(C) largest 13 kHz tone that keeps 200 nV at 10 kHz within 10% of "
+                       f"2·A·Vin/π after 0.5 s, {reserve_tone_text(reserve_run)}, "
+                       f"{reserve_run['label']}.")
 
     return "\n".join([
         "## 6 Comparison with published integrated lock-in amplifiers",
@@ -714,7 +775,7 @@ PLOTS = [
     ("linearity.png", "5.4 Averaged output against input amplitude",
      "The zero-subtracted low-pass output and the ideal 2·A·Vin/π are plotted against the pin "
      "amplitude for codes 000 and 111, from the model's long record "
-     "(build/records/linearity.csv)."),
+     "(`make record-linearity`, whose table and time are named on the plot)."),
     ("lia_preamp_layout.png", "5.5 Preamplifier layout",
      "The drawn preamplifier is shown as streamed by the layout script "
      "(`make layout-picture`)."),
@@ -795,7 +856,7 @@ def characteristics_section(chain, preamp):
     return "\n".join(parts)
 
 
-def document(chain, preamp, gain_run, output_folder):
+def document(chain, preamp, gain_run, output_folder, reserve_run=None):
     pin_rows = [list(pin) for pin in PINS]
     condition_rows = [list(condition) for condition in CONDITIONS]
     return "\n".join([
@@ -849,7 +910,7 @@ def document(chain, preamp, gain_run, output_folder):
         "",
         plots_section(output_folder),
         "",
-        comparison_section(chain, gain_run),
+        comparison_section(chain, gain_run, reserve_run),
         "",
     ])
 
@@ -862,6 +923,8 @@ def main(argv=None):
                         help="run folder of signoff/lia_preamp.toml")
     parser.add_argument("--plots", type=Path, default=Path("build/plots"),
                         help="folder of the plot runs")
+    parser.add_argument("--records", type=Path, default=Path("build/records"),
+                        help="folder of the model's long records")
     parser.add_argument("--root", type=Path, default=ROOT, help="project root")
     parser.add_argument("--output", type=Path, default=Path("doc/datasheet.md"))
     arguments = parser.parse_args(argv)
@@ -873,7 +936,8 @@ def main(argv=None):
         chain = load_run(arguments.chain, root, pending)
         preamp = load_run(arguments.preamp, root, pending)
         gain_run = plot_run(arguments.plots, "gain_sweep", "tt")
-        text = document(chain, preamp, gain_run, arguments.output.parent)
+        reserve_run = reserve_record(arguments.records)
+        text = document(chain, preamp, gain_run, arguments.output.parent, reserve_run)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

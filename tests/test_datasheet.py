@@ -196,7 +196,8 @@ def generate(base):
     output.parent.mkdir(exist_ok=True)
     code = datasheet.main(["--root", str(base / "project"), "--chain", str(base / "runs" / "lia"),
                            "--preamp", str(base / "runs" / "lia_preamp"),
-                           "--plots", str(base / "plots"), "--output", str(output)])
+                           "--plots", str(base / "plots"), "--records", str(base / "records"),
+                           "--output", str(output)])
     return code, output
 
 
@@ -266,6 +267,44 @@ def test_figure_of_merit_not_measured_without_reserve(project):
     text = output.read_text()
     assert table_row(text, "Dynamic reserve (dB)")[1] == "not measured (model)"
     assert table_row(text, "FOM, eq. (6) recomputed (dB)")[1] == "not measured"
+
+
+def test_reserve_record_replaces_the_row(project):
+    records = project / "records"
+    records.mkdir()
+    (records / "reserve.csv").write_text(
+        "tone_v,error_pct\n1e-06,-0.1\n0.0001,-200\n5e-05,-0.2\n7e-05,-3\n9e-05,-50\n")
+    (records / "reserve.txt").write_text("reserve tt: largest passing tone\n")
+    code, output = generate(project)
+    assert code == 0
+    text = output.read_text()
+    reserve_db = 20 * math.log10(7e-5 / 200e-9)
+    assert table_row(text, "Dynamic reserve (dB)")[1] == f"{reserve_db:.1f} at ε_r = -3 % (C)"
+    expected = reserve_db + 10 * math.log10(400e3 / (0.2e-6 * 800e-6))
+    assert table_row(text, "FOM, eq. (6) recomputed (dB)")[1] == f"{expected:.1f} (A, B, C)"
+    assert "make record-reserve CORNER=tt" in text
+
+
+def test_largest_passing_tone_in_both_orders():
+    rows = [(1e-5, 0.1), (3e-5, -9.9), (2e-5, 0.2)]
+    assert datasheet.largest_passing_tone(rows) == 3e-5
+    assert datasheet.largest_passing_tone(rows[::-1]) == 3e-5
+
+    # a tone that passes above one that failed is not taken
+    rows = [(1e-5, 0.1), (5e-5, 20), (8e-5, 1)]
+    assert datasheet.largest_passing_tone(rows) == 1e-5
+    assert datasheet.largest_passing_tone(rows[::-1]) == 1e-5
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.largest_passing_tone([(1e-5, 11)])
+
+
+def test_garbled_reserve_record_fails(project):
+    records = project / "records"
+    records.mkdir()
+    (records / "reserve.csv").write_text("tone_v,error_pct\n1e-06,abc\n")
+    code, output = generate(project)
+    assert code != 0
+    assert not output.exists()
 
 
 def test_paper_figures_of_merit():

@@ -113,6 +113,12 @@ Any bench at any corner: `make BENCH CORNER=ss_cold`. The preamplifier's layout 
 The model bench at one corner, and the records too long for CI, which run on the model:
 
     make model CORNER=ss_hot     # signoff sim signoff/lia.toml model --corner ss_hot
+    make records CORNER=tt       # linearity, dynamic reserve and sensor sweep on the model
+
+The records' results are in the design notes (section 8). At tt the model keeps the averaged
+output within 1% from 100 nV to 56 µV at code 000 and to 562 µV at code 111, holds 200 nV within
+10% beside a 13 kHz tone of up to 87.8 µV (52.9 dB of dynamic reserve), and recovers sensors from
+100 Ω to 10 kΩ within 0.001% (`make records CORNER=tt`, 2026-12-22).
 
 The datasheet is made in two steps outside CI. `make -j5 plots` runs the sweeps of
 plots/lia_plots.toml (the chain's configuration with the plot benches of benches/plots/ added)

@@ -151,7 +151,9 @@ The coupling corner is plotted against vaj at tt, ss_hot and ff_cold (bench high
 
 ### 5.4 Averaged output against input amplitude
 
-The zero-subtracted low-pass output and the ideal 2·A·Vin/π are plotted against the pin amplitude for codes 000 and 111, from the model's long record (build/records/linearity.csv). The plot (linearity.png) is not made yet.
+The zero-subtracted low-pass output and the ideal 2·A·Vin/π are plotted against the pin amplitude for codes 000 and 111, from the model's long record (`make record-linearity`, whose table and time are named on the plot).
+
+![Averaged output against input amplitude](linearity.png)
 
 ### 5.5 Preamplifier layout
 
@@ -168,18 +170,19 @@ The paper “Ultra-Low-Power Synchronous Demodulation for Low-Level Sensor Signa
 | CMOS technology (µm)          |                     0.13 (SKY130) |                      0.18 |                0.18 |          0.7 |                    0.35 |  0.18 |  0.35 |            0.18 |
 | Supply (V)                    |                        1.7 to 1.9 |                       1.8 |                 1.8 |         ±2.5 |                    ±1.0 |   1.8 |   1.8 |             1.2 |
 | Gain (dB)                     |                  62.3 to 79.8 (A) |              72.6 to 82.6 |          24.7 to 42 |    51 to 109 |               10 to 110 |  n.a. |   106 |         0 to 40 |
-| Bandwidth (kHz)               |                      not measured |                       115 |                 125 |           50 |                    n.a. | 20000 | 0.025 |             700 |
+| Bandwidth (kHz)               |                           387 (B) |                       115 |                 125 |           50 |                    n.a. | 20000 | 0.025 |             700 |
 | Input-referred noise (nV/√Hz) | 13.1 at 5 kHz, 10.7 at 10 kHz (A) | 11.9 at 5 kHz (simulated) |                n.a. | 17 at 20 kHz | 34 at 77 Hz (simulated) |  n.a. |  n.a. |            n.a. |
-| Dynamic reserve (dB)          |         40.0 at ε_r = -0.14 % (A) |       43.5 at ε_r = 3.5 % | 35.5 at ε_r = 5.3 % |           50 |                    n.a. |    30 |    34 | 33 at ε_r = 2 % |
+| Dynamic reserve (dB)          |          52.9 at ε_r = -9.4 % (C) |       43.5 at ε_r = 3.5 % | 35.5 at ε_r = 5.3 % |           50 |                    n.a. |    30 |    34 | 33 at ε_r = 2 % |
 | Resolution (µV)               |                           0.2 (A) |                       0.2 |                  25 |          0.2 |                     0.5 |  n.a. | 0.012 |               1 |
 | Power (mW)                    |                         0.737 (A) |                     0.885 |               0.417 |           25 |                       3 |    37 |     2 |             1.7 |
 | FOM, Table V (dB)             |                                 — |                       192 |                 166 |          180 |                    n.a. |  n.a. |   154 |             179 |
-| FOM, eq. (6) recomputed (dB)  |                      not measured |                     191.6 |               166.3 |        180.0 |                    n.a. |  n.a. | 154.2 |           179.1 |
+| FOM, eq. (6) recomputed (dB)  |                   207.0 (A, B, C) |                     191.6 |               166.3 |        180.0 |                    n.a. |  n.a. | 154.2 |           179.1 |
 
 Figures of this IP come from the runs below. The gain is that of code 111 and of code 000 at tt, and the noise is the .noise figure with the reference static at tt.
 
 - (A) configuration lia, `signoff run signoff/lia.toml`, 2026-12-22 21:58 UTC (file time of report.json), signoff 1.6c, verdict OPEN.
-- (B) the gain_sweep plot run was not found, so the bandwidth is not measured (`make plots`).
+- (B) chain gain 3 dB below its 10 kHz value, code 000, bw = 1, configuration lia_plots, bench gain_sweep, corner tt, `signoff sim plots/lia_plots.toml gain_sweep --corner tt --out build/plots/gain_sweep_tt`, 2026-12-22 22:45 UTC (time of its run.log).
+- (C) largest 13 kHz tone that keeps 200 nV at 10 kHz within 10% of 2·A·Vin/π after 0.5 s, 87.8 µV at the pins, model, `make record-reserve CORNER=tt`, table build/records/reserve.csv, 2026-12-22 22:19 UTC (file time).
 
 Equation (6) of the paper reads
 
@@ -187,4 +190,4 @@ Equation (6) of the paper reads
 
 with the resolution labelled in µV. Table V's figures follow from it only with the resolution in volts. For the paper's prototype, FOM = 43.5 + 10·log10(115000 / (2e-07 × 0.000885)) = 191.6 dB, as the table's 192, while the resolution in µV would give 60 dB less for every design. The recomputed row uses volts for every column and agrees with the printed row within 0.5 dB.
 
-For this IP, the bandwidth is not measured yet, so its FOM is not computed. The dynamic reserve and the resolution will come from the model bench's reserve row, which takes 200 nV in phase at 10 kHz beside a 20 µV tone at 13 kHz, so a met row shows 40 dB and 0.2 µV.
+For this IP, FOM = 52.9 + 10·log10(3.873e+05 / (2e-07 × 0.000737)) = 207.0 dB.
