@@ -5,32 +5,7 @@ tia block bench
 
 .include ../cells/lia_tia.spice
 
-* ----------------------------------------------------------------------------
-* Supply and bias
-* ----------------------------------------------------------------------------
-
-vdd   vdd  0    {vdd}
-vmid  mid  0    {vdd/2}
-rvcm  mid  vcm  100k
-iib   ib   0    dc 10u
-
-* ----------------------------------------------------------------------------
-* Source estimate and drive
-* ----------------------------------------------------------------------------
-
-* The transconductor output is taken as 1 MOhm beside 1 pF, returned to an
-* ideal mid-supply source so that it carries no DC current.
-rsrc  in   mid  1meg
-csrc  in   0    1p
-iin   in   0    dc 0 ac 1     $ drawn out of in, as by iout with ref high
-
-* ----------------------------------------------------------------------------
-* Device and load
-* ----------------------------------------------------------------------------
-
-xdut  vdd 0 in out vcm ib lia_tia
-
-.include include/lowpass.inc
+.include include/tia_fixture.inc
 
 .control
 save v(out) v(vcm) v(in) v(ib) i(vdd) v(xdut.x) v(xdut.md) v(xdut.tail) v(xdut.nb) @m.xdut.xm6.msky130_fd_pr__pfet_01v8[id]

@@ -19,6 +19,9 @@ SENSORS = (100, 316, 1000, 3160, 10000)
 R_REF = 1000
 R_CAL = 1000
 RESERVE_VIN = 200e-9
+RESERVE_TONE = 20e-6
+RESERVE_STOP = 0.5
+SENSOR_STOP = 0.3
 
 
 # ----------------------------------------------------------------------------
@@ -121,8 +124,19 @@ def model_runs(folder, header, cards):
         return spice.run(deck, folder, name, expect)
 
     gain = run("model_gain", ["model_gain_000_db", "model_gain_111_db", "model_vn_10k_nv"])
-    reserve = run("model_reserve", ["gain", "pin_ratio", "lp_signal_v", "lp_zero_v"])
-    sensor = run("model_sensor", ["sensor_ohm", "lp_v", "lp_zero_v"], [("sensors", SENSORS)])
+
+    # the zero-input run has neither the signal nor the tone
+    reserve = {}
+    for case, signal, tone in (("signal", RESERVE_VIN, RESERVE_TONE), ("zero", 0, 0)):
+        figures = run("model_reserve", ["gain", "tone_v", "lp_v"],
+                      [("signal", (signal,)), ("tones", (tone,)), ("tran_stop", (RESERVE_STOP,))])
+        if figures["tone_v"] != [tone] or len(figures["lp_v"]) != 1:
+            raise spice.SimulationError(f"model_reserve: the {case} run read no single output")
+        reserve[case] = figures["lp_v"][0]
+        reserve["gain"] = figures["gain"][0]
+
+    sensor = run("model_sensor", ["sensor_ohm", "lp_v", "lp_zero_v"],
+                 [("sensors", SENSORS), ("tran_stop", (SENSOR_STOP,))])
     if sensor["sensor_ohm"] != [float(value) for value in SENSORS]:
         raise spice.SimulationError("model_sensor: a sensor reading is missing")
     return gain, reserve, sensor
@@ -140,8 +154,8 @@ def figures(params, departure, runs, gain, reserve, sensor):
 
     chain_step = chain["chain_gain_000_db"][0] - chain["chain_gain_111_db"][0]
     model_step = gain["model_gain_000_db"][0] - gain["model_gain_111_db"][0]
-    reserve_pct = readout.rectified_error_pct(reserve["lp_signal_v"][0], reserve["lp_zero_v"][0],
-                                              reserve["gain"][0], RESERVE_VIN)
+    reserve_pct = readout.rectified_error_pct(reserve["signal"], reserve["zero"], reserve["gain"],
+                                              RESERVE_VIN)
     errors = readout.sensor_errors_pct(sensor["sensor_ohm"], sensor["lp_v"], sensor["lp_zero_v"][0],
                                        R_REF, R_CAL)
 

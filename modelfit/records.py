@@ -320,7 +320,7 @@ def record_linearity(runner):
 
 def record_reserve(runner):
     def run(signal, tone):
-        figures = runner.run("record_reserve",
+        figures = runner.run("model_reserve",
                              [("signal", (signal,)), ("tones", (tone,)), ("tran_stop", (TRAN_STOP,))],
                              ["gain", "pin_ratio", "tone_v", "lp_v"])
         return single(figures, "gain"), paired(figures, "tone_v", [tone])[tone]
@@ -348,7 +348,7 @@ def record_sensor(runner):
     sensors = sensor_grid()
     if R_CAL not in sensors:
         raise RecordError(f"the sensor grid lacks the calibration sensor, {R_CAL} Ohm")
-    figures = runner.run("record_sensor", [("sensors", sensors), ("tran_stop", (TRAN_STOP,))],
+    figures = runner.run("model_sensor", [("sensors", sensors), ("tran_stop", (TRAN_STOP,))],
                          ["sensor_ohm", "lp_v", "lp_zero_v"])
     readings = paired(figures, "sensor_ohm", sensors)
     zero = single(figures, "lp_zero_v")

@@ -8,20 +8,11 @@
 *   code     gain code D, 0 to 7
 *   bw_on    1 wide preamplifier bandwidth, 0 narrow
 
-.param vin_cm  = 0.2
-.param r_ref   = 1k
-.param r_sens  = 1k
-
 * ----------------------------------------------------------------------------
-* Sensor divider
+* Sensor divider and excitation
 * ----------------------------------------------------------------------------
-* The sensor returns to the input common-mode bias and inn sees the divider's
-* own source resistance, so both pins carry the same source impedance.
-vincm  incm 0 dc {vin_cm}
+.include divider.inc
 vexc   exc  incm dc 0 ac 1 sin(0 {exc_amp} {f_sig})
-rref   exc  inp  {r_ref}                      noisy=0
-rsens  inp  incm {r_sens}                     noisy=0
-rinn   inn  incm {r_ref*r_sens/(r_ref+r_sens)} noisy=0
 
 * ----------------------------------------------------------------------------
 * Pin drivers

@@ -5,19 +5,12 @@
 * with the excitation. Every deck sets f_sig, exc_amp, tone_amp, tone_f,
 * ref_run, code and bw_on.
 
-.param vin_cm  = 0.2
-.param r_ref   = 1k
-.param r_sens  = 1k
-
 * ----------------------------------------------------------------------------
-* Sensor divider
+* Sensor divider, excitation and tone
 * ----------------------------------------------------------------------------
-vincm  incm 0    dc {vin_cm}
+.include divider.inc
 vtone  tone incm dc 0 sin(0 {tone_amp} {tone_f})
 vexc   exc  tone dc 0 ac 1 sin(0 {exc_amp} {f_sig})
-rref   exc  inp  {r_ref}                      noisy=0
-rsens  inp  incm {r_sens}                     noisy=0
-rinn   inn  incm {r_ref*r_sens/(r_ref+r_sens)} noisy=0
 
 * ----------------------------------------------------------------------------
 * Pin drivers

@@ -3,16 +3,21 @@
 .include ../include/model_chain.inc
 
 .control
-save lp2
-* sensors is set ahead of this block, in ohms
+* sensors and tran_stop are set ahead of this block, sensors in ohms
+set numdgt=10
+save vcm lp2
+let window_start = $tran_stop - 2m
+set window_start = $&window_start
+
 foreach sensor $sensors
   let r_inn = 1000 * $sensor / (1000 + $sensor)
   alter rsens = $sensor
   alter rinn = $&r_inn
-  tran 2u 0.3 0 2u
-  meas tran lp_v avg v(lp2) from=0.298 to=0.3
+  tran 2u $tran_stop 0 2u
+  let lp_less_vcm = v(lp2) - v(vcm)
+  meas tran lp_v avg lp_less_vcm from=$window_start to=$tran_stop
   echo "sensor_ohm = $sensor"
-  echo "lp_v = $&lp_v"
+  print lp_v
   destroy all
 end
 
@@ -20,8 +25,9 @@ end
 alter rsens = 1000
 alter rinn = 500
 alter @vexc[sin] = [ 0 0 10k ]
-tran 2u 0.3 0 2u
-meas tran lp_zero_v avg v(lp2) from=0.298 to=0.3
-echo "lp_zero_v = $&lp_zero_v"
+tran 2u $tran_stop 0 2u
+let lp_less_vcm = v(lp2) - v(vcm)
+meas tran lp_zero_v avg lp_less_vcm from=$window_start to=$tran_stop
+print lp_zero_v
 .endc
 .end

@@ -1,16 +1,5 @@
 * model fit: transimpedance, pole, offset and swing of lia_tia
-vdd   vdd  0    {vdd}
-vmid  mid  0    {vdd/2}
-rvcm  mid  vcm  100k
-iib   ib   0    dc 10u
-
-* transconductor output estimate, 1 MOhm beside 1 pF
-rsrc  in   mid  1meg
-csrc  in   0    1p
-iin   in   0    dc 0 ac 1
-
-xdut  vdd 0 in out vcm ib lia_tia
-.include ../include/lowpass.inc
+.include ../include/tia_fixture.inc
 
 .control
 save out vcm in

@@ -1,24 +1,5 @@
 * model fit: transconductance per code, offset and vb of lia_transconductor
-vdd vdd 0 {vdd}
-xdut vdd 0 inp inn ref gain2 gain1 gain0 iout vb ib lia_transconductor
-iib ib 0 dc 10u
-
-* inputs around vb
-ecm  cm  0  vb 0 1
-vinp inp cm dc 0 ac 0.5
-vinn inn cm dc 0 ac 0.5 180
-
-* tia virtual ground
-vout iout 0 {vdd/2}
-
-vrefs  refs 0 {vdd}
-rrefs  refs ref 10k
-vg2 g2 0 0
-vg1 g1 0 0
-vg0 g0 0 0
-rg2 g2 gain2 10k
-rg1 g1 gain1 10k
-rg0 g0 gain0 10k
+.include ../include/transconductor_fixture.inc
 
 .control
 save vdd vout#branch vb

@@ -56,8 +56,8 @@ that are simulated from their SPICE netlists with no layout extracted.
 | Start-up, 20 µs supply ramp | at most 200 µs | 59.1 µs | ss_hot |
 | Supply power, reference running, typical | at most 1900 µW | 737 µW | tt |
 | Model code-000 gain less transistor chain gain (model) | ±1 dB | +0.15 dB | ss_hot |
-| Reserve, 200 nV beside a 20 µV tone at 13 kHz, after 0.5 s (model) | ±10% | −0.14% | tt |
-| Sensor recovered from 100 Ω to 10 kΩ (stretch, model) | ±2% | −0.028% | tt |
+| Reserve, 200 nV beside a 20 µV tone at 13 kHz, after 0.5 s (model) | ±10% | −0.16% | ff_hot |
+| Sensor recovered from 100 Ω to 10 kΩ (stretch, model) | ±2% | +0.004% | ss_cold |
 
 The drawn preamplifier has a configuration of its own, lia_preamp (kind analog), run by
 `signoff run signoff/lia_preamp.toml`. Its layout has no DRC violation, matches its schematic in
