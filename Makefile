@@ -50,16 +50,23 @@ model: layout models
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
-# Preamplifier layout, drawn by batch Magic into build/layout
+# Block layouts, drawn by batch Magic into build/layout/CELL.gds
 # ----------------------------------------------------------------------------
-MAGICRC    ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-PYTHON_EXE ?= python3
+MAGICRC      ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE   ?= python3
+LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/lia_*.tcl))
 
-layout:
-	rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lia_preamp.tcl > magic.log 2>&1 \
+.PHONY: $(LAYOUT_CELLS:%=layout-%)
+
+layout: $(LAYOUT_CELLS:%=layout-%)
+
+# Each cell is drawn in its own folder, so that cells can be drawn at once.
+$(LAYOUT_CELLS:%=layout-%): layout-%:
+	rm -rf build/layout/$* build/layout/$*.gds && mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl > magic.log 2>&1 \
 	  || { tail -20 magic.log; exit 1; }
-	@test -s build/layout/lia_preamp.gds || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*/magic.log; exit 1; }
+	cp build/layout/$*/$*.gds build/layout/$*.gds
 
 layout-picture: layout
 	$(PYTHON_EXE) layout/render.py build/layout/lia_preamp.gds doc/lia_preamp_layout.png
