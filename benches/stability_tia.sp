@@ -4,23 +4,23 @@
 .include include/chain.inc
 
 .control
-save out xdut.xtia.fb v.xdut.xtia.vprobe_tia#branch
+save out xdut.tia_fb v.xdut.vprobe_tia#branch
 op
 
 * only the probe drives the loop
 alter vexc acmag = 0
 
 * voltage injection
-alter @v.xdut.xtia.vprobe_tia[acmag] = 1
-alter @i.xdut.xtia.iprobe_tia[acmag] = 0
+alter @v.xdut.vprobe_tia[acmag] = 1
+alter @i.xdut.iprobe_tia[acmag] = 0
 ac dec 40 1k 1g
-let tv = -v(out)/v(xdut.xtia.fb)
+let tv = -v(out)/v(xdut.tia_fb)
 
 * current injection; iprobe draws 1 A out of out, the amplifier supplies 1 - iv
-alter @v.xdut.xtia.vprobe_tia[acmag] = 0
-alter @i.xdut.xtia.iprobe_tia[acmag] = 1
+alter @v.xdut.vprobe_tia[acmag] = 0
+alter @i.xdut.iprobe_tia[acmag] = 1
 ac dec 40 1k 1g
-let iv = v.xdut.xtia.vprobe_tia#branch
+let iv = v.xdut.vprobe_tia#branch
 let ti = (1 - iv)/iv
 
 * Middlebrook's combination, T = (Tv Ti - 1)/(Tv + Ti + 2)

@@ -4,8 +4,8 @@
 .include include/chain.inc
 
 .control
-save vdd xdut.xgm.xa xdut.xgm.ga xdut.xgm.xb xdut.xgm.gb
-+ v.xdut.xgm.vprobe_followera#branch v.xdut.xgm.vprobe_followerb#branch
+save vdd xdut.gm_xa xdut.gm_ga xdut.gm_xb xdut.gm_gb
++ v.xdut.vprobe_followera#branch v.xdut.vprobe_followerb#branch
 op
 
 * only the probe drives the loop
@@ -21,18 +21,18 @@ foreach code 0 1
     alter vg1 dc = $vh
     alter vg0 dc = $vh
   end
-  alter @v.xdut.xgm.vprobe_followera[acmag] = 1
+  alter @v.xdut.vprobe_followera[acmag] = 1
   ac dec 40 100 1g
-  alter @v.xdut.xgm.vprobe_followera[acmag] = 0
-  alter @i.xdut.xgm.iprobe_followera[acmag] = 1
+  alter @v.xdut.vprobe_followera[acmag] = 0
+  alter @i.xdut.iprobe_followera[acmag] = 1
   ac dec 40 100 1g
-  alter @i.xdut.xgm.iprobe_followera[acmag] = 0
-  alter @v.xdut.xgm.vprobe_followerb[acmag] = 1
+  alter @i.xdut.iprobe_followera[acmag] = 0
+  alter @v.xdut.vprobe_followerb[acmag] = 1
   ac dec 40 100 1g
-  alter @v.xdut.xgm.vprobe_followerb[acmag] = 0
-  alter @i.xdut.xgm.iprobe_followerb[acmag] = 1
+  alter @v.xdut.vprobe_followerb[acmag] = 0
+  alter @i.xdut.iprobe_followerb[acmag] = 1
   ac dec 40 100 1g
-  alter @i.xdut.xgm.iprobe_followerb[acmag] = 0
+  alter @i.xdut.iprobe_followerb[acmag] = 0
 end
 
 * The probe runs from the driving node x to the gate node g and the current
@@ -40,23 +40,23 @@ end
 foreach run 1 2 3 4
   if $run = 1
     setplot ac2
-    let tv = -ac1.v(xdut.xgm.xa)/ac1.v(xdut.xgm.ga)
-    let ti = 1/ac2.v.xdut.xgm.vprobe_followera#branch - 1
+    let tv = -ac1.v(xdut.gm_xa)/ac1.v(xdut.gm_ga)
+    let ti = 1/ac2.v.xdut.vprobe_followera#branch - 1
   end
   if $run = 2
     setplot ac4
-    let tv = -ac3.v(xdut.xgm.xb)/ac3.v(xdut.xgm.gb)
-    let ti = 1/ac4.v.xdut.xgm.vprobe_followerb#branch - 1
+    let tv = -ac3.v(xdut.gm_xb)/ac3.v(xdut.gm_gb)
+    let ti = 1/ac4.v.xdut.vprobe_followerb#branch - 1
   end
   if $run = 3
     setplot ac6
-    let tv = -ac5.v(xdut.xgm.xa)/ac5.v(xdut.xgm.ga)
-    let ti = 1/ac6.v.xdut.xgm.vprobe_followera#branch - 1
+    let tv = -ac5.v(xdut.gm_xa)/ac5.v(xdut.gm_ga)
+    let ti = 1/ac6.v.xdut.vprobe_followera#branch - 1
   end
   if $run = 4
     setplot ac8
-    let tv = -ac7.v(xdut.xgm.xb)/ac7.v(xdut.xgm.gb)
-    let ti = 1/ac8.v.xdut.xgm.vprobe_followerb#branch - 1
+    let tv = -ac7.v(xdut.gm_xb)/ac7.v(xdut.gm_gb)
+    let ti = 1/ac8.v.xdut.vprobe_followerb#branch - 1
   end
   let loop = (tv*ti - 1)/(tv + ti + 2)
   let loop_db = db(loop)

@@ -4,9 +4,9 @@
 .include include/chain.inc
 
 .control
-save vdd xdut.xgm.vtune xdut.xgm.oout v.xdut.xgm.vprobe_tuning#branch
+save vdd xdut.gm_vtune xdut.gm_oout v.xdut.vprobe_tuning#branch
 op
-let vtune_v = v(xdut.xgm.vtune)
+let vtune_v = v(xdut.gm_vtune)
 echo "vtune_v = $&vtune_v"
 
 * only the probe drives the loop
@@ -22,12 +22,12 @@ foreach code 0 1
     alter vg1 dc = $vh
     alter vg0 dc = $vh
   end
-  alter @v.xdut.xgm.vprobe_tuning[acmag] = 1
+  alter @v.xdut.vprobe_tuning[acmag] = 1
   ac dec 40 1 100meg
-  alter @v.xdut.xgm.vprobe_tuning[acmag] = 0
-  alter @i.xdut.xgm.iprobe_tuning[acmag] = 1
+  alter @v.xdut.vprobe_tuning[acmag] = 0
+  alter @i.xdut.iprobe_tuning[acmag] = 1
   ac dec 40 1 100meg
-  alter @i.xdut.xgm.iprobe_tuning[acmag] = 0
+  alter @i.xdut.iprobe_tuning[acmag] = 0
 end
 
 * The probe runs from the driving node oout to vtune and the current source
@@ -35,13 +35,13 @@ end
 foreach run 1 2
   if $run = 1
     setplot ac2
-    let tv = -ac1.v(xdut.xgm.oout)/ac1.v(xdut.xgm.vtune)
+    let tv = -ac1.v(xdut.gm_oout)/ac1.v(xdut.gm_vtune)
   end
   if $run = 2
     setplot ac4
-    let tv = -ac3.v(xdut.xgm.oout)/ac3.v(xdut.xgm.vtune)
+    let tv = -ac3.v(xdut.gm_oout)/ac3.v(xdut.gm_vtune)
   end
-  let ti = 1/v.xdut.xgm.vprobe_tuning#branch - 1
+  let ti = 1/v.xdut.vprobe_tuning#branch - 1
   let loop = (tv*ti - 1)/(tv + ti + 2)
   let loop_db = db(loop)
   let loop_deg = 180/pi*cph(loop)

@@ -4,7 +4,7 @@
 .include include/chain.inc
 
 .control
-save vdd out vcm xdut.pre_p xdut.pre_n xdut.gm_p xdut.gm_n xdut.vb xdut.xgm.vtune vdd#branch
+save vdd out vcm xdut.pre_p xdut.pre_n xdut.gm_p xdut.gm_n xdut.vb xdut.gm_vtune vdd#branch
 op
 let vsup = v(vdd)
 set vsupply = $&vsup

@@ -7,8 +7,8 @@
 .include include/transconductor_fixture.inc
 
 .control
-save vdd vdd#branch vout#branch vb xdut.pgate xdut.sa xdut.sb xdut.xa xdut.xb xdut.da xdut.db xdut.flip xdut.vcas ib xdut.refh xdut.refl
-+ xdut.vtune xdut.rtop xdut.qtop xdut.rbase
+save vdd vdd#branch vout#branch vb xdut.pgate xdut.sa xdut.sb xa xb xdut.da xdut.db xdut.flip xdut.vcas ib xdut.refh xdut.refl
++ vtune xdut.rtop xdut.qtop xdut.rbase
 
 * ----------------------------------------------------------------------------
 * Operating point
@@ -23,12 +23,12 @@ let vb_v              = v(vb)
 let ib_v              = v(ib)
 let low_a             = v(xdut.sa) - @m.xdut.xm2a.msky130_fd_pr__nfet_01v8[vdsat]
 let low_b             = v(xdut.sb) - @m.xdut.xm2b.msky130_fd_pr__nfet_01v8[vdsat]
-let high_a            = v(xdut.xa) - v(xdut.sa) - @m.xdut.xm1a.msky130_fd_pr__nfet_01v8[vdsat]
-let high_b            = v(xdut.xb) - v(xdut.sb) - @m.xdut.xm1b.msky130_fd_pr__nfet_01v8[vdsat]
+let high_a            = v(xa) - v(xdut.sa) - @m.xdut.xm1a.msky130_fd_pr__nfet_01v8[vdsat]
+let high_b            = v(xb) - v(xdut.sb) - @m.xdut.xm1b.msky130_fd_pr__nfet_01v8[vdsat]
 let vb_margin_low_mv  = 1e3*min(low_a, low_b)
 let vb_margin_high_mv = 1e3*min(high_a, high_b)
 let offset_out_mv     = iout_dc_ua*1e-6*100e3*1e3
-print v(xdut.sa) v(xdut.xa) v(xdut.da) v(xdut.flip) v(xdut.vcas) v(xdut.pgate) v(ib)
+print v(xdut.sa) v(xa) v(xdut.da) v(xdut.flip) v(xdut.vcas) v(xdut.pgate) v(ib)
 echo "idd_ua = $&idd_ua"
 echo "iout_dc_ua = $&iout_dc_ua"
 echo "offset_out_mv = $&offset_out_mv"
@@ -38,7 +38,7 @@ echo "vb_margin_low_mv = $&vb_margin_low_mv"
 echo "vb_margin_high_mv = $&vb_margin_high_mv"
 
 * tuning loop, replica midpoint against the follower sources
-let vtune_v           = v(xdut.vtune)
+let vtune_v           = v(vtune)
 let tuning_error_mv   = 1e3*(v(xdut.rtop) - v(xdut.qtop))
 let replica_mid_mv    = 1e3*((v(xdut.rtop) + v(xdut.rbase))/2 - v(xdut.sa))
 echo "vtune_v = $&vtune_v"

@@ -8,8 +8,9 @@ xbias  vdd vss ibias ib_pre ib_gm ib_tia vcm settle                 lia_bias
 xpre   vdd vss inp inn pre_p pre_n vcm ib_pre bw
 +      cms_p cms_n g2_p g2_n fold_p fold_n bg_p bg_n                 lia_preamp
 xhp    vdd vss pre_p pre_n gm_p gm_n vb vaj settle                  lia_highpass
-xgm    vdd vss gm_p gm_n ref gain2 gain1 gain0 iout vb ib_gm        lia_transconductor
-xtia   vdd vss iout out vcm ib_tia                                  lia_tia
+xgm    vdd vss gm_p gm_n ref gain2 gain1 gain0 iout vb ib_gm
++      gm_ga gm_xa gm_gb gm_xb gm_vtune gm_oout                     lia_transconductor
+xtia   vdd vss iout out vcm ib_tia tia_fb                           lia_tia
 
 * ----------------------------------------------------------------------------
 * Wire loads between blocks
@@ -51,5 +52,17 @@ vprobe_casp  fold_p bg_p   dc 0 ac 0
 vprobe_casn  fold_n bg_n   dc 0 ac 0
 iprobe_casp  fold_p vss    dc 0 ac 0
 iprobe_casn  fold_n vss    dc 0 ac 0
+
+* ----------------------------------------------------------------------------
+* Transconductor and tia loops, closed through zero-valued probes
+* ----------------------------------------------------------------------------
+vprobe_followera gm_ga    gm_xa   dc 0 ac 0
+iprobe_followera gm_xa    vss     dc 0 ac 0
+vprobe_followerb gm_gb    gm_xb   dc 0 ac 0
+iprobe_followerb gm_xb    vss     dc 0 ac 0
+vprobe_tuning    gm_vtune gm_oout dc 0 ac 0
+iprobe_tuning    gm_oout  vss     dc 0 ac 0
+vprobe_tia       tia_fb   out     dc 0 ac 0
+iprobe_tia       out      vss     dc 0 ac 0
 
 .ends lia

@@ -2,7 +2,10 @@
 * lia_tia.spice  Two-stage Miller transimpedance amplifier
 * ============================================================================
 
-.subckt lia_tia vdd vss in out vcm ib
+.subckt lia_tia vdd vss in out vcm ib fb
+
+* The feedback network's top, fb, is a port that the cell above joins to out
+* through the loop probe.
 
 * ----------------------------------------------------------------------------
 * Bias
@@ -59,12 +62,5 @@ cw_fb   fb   vss  5f
 cw_f1   f1   vss  2f
 cw_f2   f2   vss  2f
 cw_f3   f3   vss  2f
-
-* ----------------------------------------------------------------------------
-* Loop probes
-* ----------------------------------------------------------------------------
-
-vprobe_tia fb   out  dc 0 ac 0
-iprobe_tia out  vss  dc 0 ac 0
 
 .ends lia_tia

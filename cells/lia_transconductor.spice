@@ -2,7 +2,11 @@
 * lia_transconductor.spice  Rectifying FVF transconductor with gain code
 * ============================================================================
 
-.subckt lia_transconductor vdd vss inp inn ref gain2 gain1 gain0 iout vb ib
+.subckt lia_transconductor vdd vss inp inn ref gain2 gain1 gain0 iout vb ib ga xa gb xb vtune oout
+
+* The follower loops (xa to ga, xb to gb) and the tuning loop (oout to vtune)
+* are opened at ports and closed in the cell above, where the stability
+* benches probe them.
 
 * ----------------------------------------------------------------------------
 * Bias mirror
@@ -211,16 +215,5 @@ cw_z2     z2     vss 2f
 cw_z3     z3     vss 2f
 cw_z4     z4     vss 2f
 cw_zc     zc     vss 5f
-
-* ----------------------------------------------------------------------------
-* Loop probes
-* ----------------------------------------------------------------------------
-
-vprobe_followera ga xa   dc 0 ac 0
-iprobe_followera xa vss  dc 0 ac 0
-vprobe_followerb gb xb   dc 0 ac 0
-iprobe_followerb xb vss  dc 0 ac 0
-vprobe_tuning    vtune oout dc 0 ac 0
-iprobe_tuning    oout vss   dc 0 ac 0
 
 .ends lia_transconductor

@@ -25,6 +25,6 @@ iin   in   0    dc 0 ac 1     $ drawn out of in, as by iout with ref high
 * Device and load
 * ----------------------------------------------------------------------------
 
-xdut  vdd 0 in out vcm ib lia_tia
+xdut  vdd 0 in out vcm ib out lia_tia
 
 .include lowpass.inc

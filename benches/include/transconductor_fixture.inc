@@ -3,7 +3,8 @@
 * ============================================================================
 
 vdd vdd 0 {vdd}
-xdut vdd 0 inp inn ref gain2 gain1 gain0 iout vb ib lia_transconductor
+* loops closed at the ports, as in the top cell
+xdut vdd 0 inp inn ref gain2 gain1 gain0 iout vb ib xa xa xb xb vtune vtune lia_transconductor
 iib ib 0 dc 10u
 
 * inputs around vb

@@ -5,7 +5,7 @@
 * plane (negative resistor), so the loop phase rises to +65.5 degrees at the
 * 0.910 MHz crossing. The margin is 180 + 65.5 - 360 = -114.5 degrees, and an
 * unfolded reading would show 245.5.
-.subckt lia_tia vdd vss in out vcm ib
+.subckt lia_tia vdd vss in out vcm ib fb
 rf    in fb 100k
 e1    n1 vss vcm in 1e4
 r1    n1 n2 -1meg
@@ -17,7 +17,4 @@ e3    n5 vss n4 vss 1
 r3    n5 out 100
 rib   vdd ib 100k
 
-* loop probes
-vprobe_tia fb  out dc 0 ac 0
-iprobe_tia out vss dc 0 ac 0
 .ends lia_tia

@@ -22,7 +22,7 @@
 * The tuning loop from oout to vtune is built the same way, with T0 = 50
 * (150 at code 111), f1 = 1 kHz and f2 = 200 kHz: unity at 48.58 kHz with
 * 77.53 degrees, and at code 111 126.7 kHz with 58.10 degrees.
-.subckt lia_transconductor vdd vss inp inn ref gain2 gain1 gain0 iout vb ib
+.subckt lia_transconductor vdd vss inp inn ref gain2 gain1 gain0 iout vb ib ga xa gb xb vtune oout
 vbias  vb vss 0.95
 bg     iout vss i = 2/1780*(v(inp)-v(inn))*(2*v(ref,vss)/v(vdd,vss)-1)*(1-(4*v(gain2,vss)+2*v(gain1,vss)+v(gain0,vss))/v(vdd,vss)/8)
 rib    vdd ib 100k
@@ -67,13 +67,4 @@ et4    t4 tref t3 vss 1
 rxt    t4 oout 1k
 rgt    vtune tref 1k
 
-* ----------------------------------------------------------------------------
-* Loop probes
-* ----------------------------------------------------------------------------
-vprobe_followera ga xa   dc 0 ac 0
-iprobe_followera xa vss  dc 0 ac 0
-vprobe_followerb gb xb   dc 0 ac 0
-iprobe_followerb xb vss  dc 0 ac 0
-vprobe_tuning    vtune oout dc 0 ac 0
-iprobe_tuning    oout vss   dc 0 ac 0
 .ends lia_transconductor

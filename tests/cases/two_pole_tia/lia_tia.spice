@@ -4,7 +4,7 @@
 * Loop gain 1e4 with poles at 100 Hz and 2 MHz and a feedback factor of one,
 * so unity gain falls at 0.910 MHz with a phase margin of 65.5 degrees. The
 * 100 Ohm output resistance keeps the current injection finite.
-.subckt lia_tia vdd vss in out vcm ib
+.subckt lia_tia vdd vss in out vcm ib fb
 rf    in fb 100k
 e1    n1 vss vcm in 1e4
 r1    n1 n2 1meg
@@ -16,7 +16,4 @@ e3    n5 vss n4 vss 1
 r3    n5 out 100
 rib   vdd ib 100k
 
-* loop probes
-vprobe_tia fb  out dc 0 ac 0
-iprobe_tia out vss dc 0 ac 0
 .ends lia_tia

@@ -4,7 +4,7 @@
 * Deliberate test case: the cell of two_pole_follower with follower B's
 * source gain cut from 40 to 0.6, so its loop gain is at most 0.3 at code
 * 000 and 0.9 at code 111. Follower A keeps its 76.94 and 57.87 degrees.
-.subckt lia_transconductor vdd vss inp inn ref gain2 gain1 gain0 iout vb ib
+.subckt lia_transconductor vdd vss inp inn ref gain2 gain1 gain0 iout vb ib ga xa gb xb vtune oout
 vbias  vb vss 0.95
 bg     iout vss i = 2/1780*(v(inp)-v(inn))*(2*v(ref,vss)/v(vdd,vss)-1)*(1-(4*v(gain2,vss)+2*v(gain1,vss)+v(gain0,vss))/v(vdd,vss)/8)
 rib    vdd ib 100k
@@ -35,11 +35,7 @@ eb4    b4 gref b3 vss 1
 rxb    b4 xb 1k
 rgb    gb gref 1k
 
-* ----------------------------------------------------------------------------
-* Loop probes
-* ----------------------------------------------------------------------------
-vprobe_followera ga xa   dc 0 ac 0
-iprobe_followera xa vss  dc 0 ac 0
-vprobe_followerb gb xb   dc 0 ac 0
-iprobe_followerb xb vss  dc 0 ac 0
+* no tuning loop here, so its ports are only held
+vtune  vtune vss 1.3
+
 .ends lia_transconductor
