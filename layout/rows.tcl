@@ -19,6 +19,9 @@ set pad_width      500   ;# metal2 to metal4 landing pads
 set track_space    500
 set trunk_space    500
 set pin_pitch      550   ;# closest pins of different nets in one row
+set res_jog        900   ;# bottom pin of a narrow resistor, beside its body
+set mim_tab_rise  2000   ;# MIM plate top to its pins, clear of capm.11
+set mim_margin    1000   ;# MIM plate to a neighbouring slot, capm.11
 
 # ----------------------------------------------------------------------------
 # Drawing primitives
@@ -85,6 +88,12 @@ proc device_cell {model params} {
     writeall force $def
     set ::cells($key) [read_cell $def]
     dict set ::cells($key) def $def
+
+    # a MIM capacitor keeps its neighbours beyond the capm spacing
+    if {$model eq "sky130_fd_pr__cap_mim_m3_1"} {
+        lassign [dict get $::cells($key) bbox] llx lly urx ury
+        dict set ::cells($key) bbox [list [expr {$llx - $::mim_margin}] $lly [expr {$urx + $::mim_margin}] $ury]
+    }
     return $::cells($key)
 }
 
@@ -95,6 +104,7 @@ proc read_cell {def} {
     close $handle
     set layer ""
     set metal {}
+    set extents {}
     lassign {1e9 1e9 -1e9 -1e9} llx lly urx ury
     foreach line $lines {
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
@@ -105,8 +115,18 @@ proc read_cell {def} {
         set urx [expr {max($urx, $x2)}]
         set ury [expr {max($ury, $y2)}]
         if {$layer in {metal1 viali}} { lappend metal [list $x1 $y1 $x2 $y2] }
+        if {$layer in {metal3 metal4 mimcapcontact}} {
+            if {[dict exists $extents $layer]} {
+                lassign [dict get $extents $layer] a1 b1 a2 b2
+                set x1 [expr {min($x1, $a1)}]
+                set y1 [expr {min($y1, $b1)}]
+                set x2 [expr {max($x2, $a2)}]
+                set y2 [expr {max($y2, $b2)}]
+            }
+            dict set extents $layer [list $x1 $y1 $x2 $y2]
+        }
     }
-    return [dict create bbox [list $llx $lly $urx $ury] shapes [merge $metal]]
+    return [dict create bbox [list $llx $lly $urx $ury] shapes [merge $metal] extents $extents]
 }
 
 # Touching rectangles are joined and each group is reduced to its bounds.
@@ -138,8 +158,9 @@ proc merge {rects} {
 # Pins
 # ----------------------------------------------------------------------------
 
-proc add_pin {row net x y} {
-    lappend ::pins($row) [list $net [on_grid $x] [on_grid $y]]
+# A pin on metal2 (level 2) is reached without a via1.
+proc add_pin {row net x y {level 1}} {
+    lappend ::pins($row) [list $net [on_grid $x] [on_grid $y] $level]
 }
 
 # Source and drain columns alternate from the left (source first); a mirrored
@@ -192,6 +213,45 @@ proc res_pins {row spec cell x0 y0} {
     }
 }
 
+# A resistor narrower than the stub spacing takes its top pin on the terminal
+# and its bottom pin at the end of a metal1 jog to the left.
+proc narrow_res_pins {row spec cell x0 y0 mirrored} {
+    lassign $spec name model l a b
+    set shapes [lsort -integer -decreasing -index 1 [dict get $cell shapes]]
+    set side [expr {$mirrored ? 1 : -1}]
+    lassign [lindex $shapes 0] x1 y1 x2 y2
+    add_pin $row $a [expr {$x0 + ($x1 + $x2) / 2}] [expr {$y0 + ($y1 + $y2) / 2}]
+    lassign [lindex $shapes 1] x1 y1 x2 y2
+    set cx [expr {$x0 + ($x1 + $x2) / 2}]
+    set cy [on_grid [expr {$y0 + ($y1 + $y2) / 2}]]
+    set jog [expr {$cx + $side * $::res_jog}]
+    rect m1 [expr {min($cx, $jog) - 160}] [expr {$cy - 160}] [expr {max($cx, $jog) + 160}] [expr {$cy + 160}]
+    add_pin $row $b $jog $cy
+}
+
+# A MIM capacitor takes its pins on metal2 above the plates: the top plate
+# through a metal4 tab, via3 and via2, the bottom plate through a metal3 tab and
+# via2. A mirrored capacitor swaps the tabs' sides. The plates' metal4 is kept
+# free of trunks.
+proc mim_pins {row spec cell x0 y0 mirrored} {
+    lassign $spec name model w l top bottom
+    set extents [dict get $cell extents]
+    lassign [dict get $extents metal3] p1 q1 p2 q2
+    lassign [dict get $extents mimcapcontact] c1 d1 c2 d2
+    set rise [expr {$y0 + $q2 + $::mim_tab_rise}]
+    set top_x [expr {$x0 + ($mirrored ? $c2 - 900 : $c1 + 900)}]
+    set bottom_x [expr {$x0 + ($mirrored ? $p1 + 900 : $p2 - 900)}]
+    rect m4 [expr {$top_x - 400}] [expr {$y0 + $d2 - 600}] [expr {$top_x + 400}] [expr {$rise + 300}]
+    via3 $top_x $rise 320
+    via2 $top_x $rise
+    add_pin $row $top $top_x $rise 2
+    rect m3 [expr {$bottom_x - 400}] [expr {$y0 + $q2 - 200}] [expr {$bottom_x + 400}] [expr {$rise + 300}]
+    via2 $bottom_x $rise
+    add_pin $row $bottom $bottom_x $rise 2
+    lappend ::obstacles [list [expr {$x0 + $p1 - 300}] [expr {$y0 + $q1 - 300}] \
+                              [expr {$x0 + $p2 + 300}] [expr {$rise + 600}]]
+}
+
 # ----------------------------------------------------------------------------
 # Rows
 # ----------------------------------------------------------------------------
@@ -200,8 +260,15 @@ proc res_pins {row spec cell x0 y0} {
 # "|" marks the block that is centred on the cell's axis. A ring may span two
 # rows (mode begin, then end); its top side closes under the upper channel.
 proc cell_params {spec} {
-    if {[lindex $spec 1] eq "res"} {
+    set kind [lindex $spec 1]
+    if {$kind eq "res"} {
         return [list sky130_fd_pr__res_high_po_5p73 [list w 5.73 l [lindex $spec 2] guard 0]]
+    }
+    if {[regexp {^res(\d)p(\d+)$} $kind -> whole fraction]} {
+        return [list sky130_fd_pr__res_high_po_${whole}p$fraction [list l [lindex $spec 2] guard 0]]
+    }
+    if {$kind eq "mim"} {
+        return [list sky130_fd_pr__cap_mim_m3_1 [list w [lindex $spec 2] l [lindex $spec 3]]]
     }
     lassign $spec name model w l nf m
     return [list sky130_fd_pr__$model [list w $w l $l nf $nf m $m guard 0 topc 1 botc 0]]
@@ -268,8 +335,14 @@ proc row {name mode groups} {
         identify [lindex $spec 0]
         set x0 [expr {$left - $llx}]
         set dy [expr {$y0 - $lly}]
-        if {[lindex $spec 1] eq "res"} {
+        set kind [lindex $spec 1]
+        if {$kind eq "res"} {
             res_pins $name $spec $cell $x0 $dy
+        } elseif {[string match res?p* $kind]} {
+            narrow_res_pins $name $spec $cell $x0 $dy $mirrored
+        } elseif {$kind eq "mim"} {
+            mim_pins $name $spec $cell $x0 $dy $mirrored
+            set ury [expr {$ury + $::mim_tab_rise + 600}]
         } else {
             mos_pins $name $spec $cell $x0 $dy $mirrored
         }
@@ -421,6 +494,11 @@ proc trunk_free {x width y1 y2} {
         if {$ty2 + 1000 < $y1 || $y2 + 1000 < $ty1} continue
         if {abs($x - $tx) < ($width + $twidth) / 2 + $::trunk_space} { return 0 }
     }
+    foreach o $::obstacles {
+        lassign $o ox1 oy1 ox2 oy2
+        if {$oy2 < $y1 - 250 || $y2 + 250 < $oy1} continue
+        if {$x + $width / 2 + $::trunk_space > $ox1 && $x - $width / 2 - $::trunk_space < $ox2} { return 0 }
+    }
     return 1
 }
 
@@ -495,9 +573,9 @@ proc place_trunks {} {
 proc draw_wiring {} {
     foreach row $::rows {
         foreach p $::pins($row) {
-            lassign $p net x y
+            lassign $p net x y level
             set ty $::track($row,$net)
-            via1 $x $y
+            if {$level == 1} { via1 $x $y }
             set half [expr {$::stub_width / 2}]
             rect m2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] $ty
             via2 $x $ty
@@ -549,6 +627,7 @@ proc draw_cell {name body} {
     load $name -force
     select top cell
     set ::rows {}
+    set ::obstacles {}
     set ::y_next 0
     uplevel #0 $body
     balance_pairs
