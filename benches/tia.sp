@@ -7,8 +7,12 @@ tia block bench
 
 .include include/tia_fixture.inc
 
+* holds out at mid-supply while the output source is read, open otherwise
+vhold  hold 0    {vdd/2}
+rhold  out  hold 1e15
+
 .control
-save v(out) v(vcm) v(in) v(ib) i(vdd) v(xdut.x) v(xdut.md) v(xdut.tail) v(xdut.nb) @m.xdut.xm6.msky130_fd_pr__pfet_01v8[id]
+save v(out) v(vcm) v(in) v(ib) v(mid) i(vdd) i(vhold) v(xdut.x) v(xdut.md) v(xdut.tail) v(xdut.nb)
 
 * ----------------------------------------------------------------------------
 * Operating point
@@ -17,11 +21,9 @@ save v(out) v(vcm) v(in) v(ib) i(vdd) v(xdut.x) v(xdut.md) v(xdut.tail) v(xdut.n
 op
 print v(in) v(out) v(vcm) v(ib) v(xdut.x) v(xdut.md) v(xdut.tail) v(xdut.nb)
 let out_dc_mv = 1000*(v(out) - v(vcm))
-let isrc_ua   = 1e6*abs(@m.xdut.xm6.msky130_fd_pr__pfet_01v8[id])
 let idd_ua    = -1e6*i(vdd)
 let ib_v      = v(ib)
 echo "out_dc_mv = $&out_dc_mv"
-echo "isrc_ua = $&isrc_ua"
 echo "idd_ua = $&idd_ua"
 echo "ib_v = $&ib_v"
 
@@ -67,5 +69,21 @@ alter iin dc = $&ifs_neg
 op
 let swing_err_pct = 100*((op2.out_high - v(out))/1.2 - 1)
 echo "swing_err_pct = $&swing_err_pct"
+
+* ----------------------------------------------------------------------------
+* Output source current
+* ----------------------------------------------------------------------------
+
+* With out held at mid-supply and in pulled 0.2 V low, XM5 is off, so the
+* PMOS source's current leaves through the hold and through R_f. R_f carries
+* what iin draws less what the source resistor supplies.
+alter rhold = 1
+alter iin dc = 2u
+op
+let i_rf = 2u - (v(mid) - v(in))/@rsrc[resistance]
+let isrc_ua = 1e6*(i(vhold) + i_rf)
+let x_off_v = v(xdut.x)
+echo "isrc_ua = $&isrc_ua"
+echo "x_off_v = $&x_off_v"
 .endc
 .end

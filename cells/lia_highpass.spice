@@ -9,8 +9,25 @@
 * ----------------------------------------------------------------------------
 * Top plate on the transconductor side, so the bottom plate's substrate
 * capacitance loads the preamplifier output and not the high-impedance node.
-XCP    outp inp sky130_fd_pr__cap_mim_m3_1 w=71 l=71   $ 10 pF, about 12x the follower input capacitance of 0.85 pF
-XCN    outn inn sky130_fd_pr__cap_mim_m3_1 w=71 l=71   $ matched to XCP
+* Each 10 pF capacitor (about 12x the follower input capacitance of 0.85 pF)
+* is eight equal units, because the kit's MIM generator draws plates of at
+* most 30 um a side and both capacitors share one common-centroid array.
+XCP1   outp inp sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ one of eight 1.27 pF units
+XCP2   outp inp sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ one of eight 1.27 pF units
+XCP3   outp inp sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ one of eight 1.27 pF units
+XCP4   outp inp sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ one of eight 1.27 pF units
+XCP5   outp inp sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ one of eight 1.27 pF units
+XCP6   outp inp sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ one of eight 1.27 pF units
+XCP7   outp inp sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ one of eight 1.27 pF units
+XCP8   outp inp sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ one of eight 1.27 pF units
+XCN1   outn inn sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ one of eight 1.27 pF units
+XCN2   outn inn sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ one of eight 1.27 pF units
+XCN3   outn inn sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ one of eight 1.27 pF units
+XCN4   outn inn sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ one of eight 1.27 pF units
+XCN5   outn inn sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ one of eight 1.27 pF units
+XCN6   outn inn sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ one of eight 1.27 pF units
+XCN7   outn inn sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ one of eight 1.27 pF units
+XCN8   outn inn sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ one of eight 1.27 pF units
 
 * ----------------------------------------------------------------------------
 * Pseudo-resistors
@@ -33,15 +50,5 @@ XMNT   outn vaj vb vb sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42
 * its gate at a 1.7 V supply leaves hundreds of megaohms there.
 XMSP   outp settle vb vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ longest native bin, about 5 kOhm on, off at settle = 0
 XMSN   outn settle vb vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matched to XMSP
-
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-cw_inp   inp  vss 1p
-cw_inn   inn  vss 1p
-cw_outp  outp vss 10f
-cw_outn  outn vss 10f
-cw_midp  midp vss 2f
-cw_midn  midn vss 2f
 
 .ends lia_highpass

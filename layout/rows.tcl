@@ -202,6 +202,37 @@ proc mos_pins {row spec cell x0 y0 mirrored} {
     }
 }
 
+# A single-finger device marked small (a tenth spec field) may have terminals
+# shorter than a gate bar or closer together than the pin pitch. Its gate is
+# the topmost shape, and a drain too close to the source rises from the end of
+# a metal1 jog away from the source, which keeps the source's own column width.
+proc small_mos_pins {row spec cell x0 y0 mirrored} {
+    lassign $spec name model w l nf m d g s
+    set shapes [lsort -integer -decreasing -index 1 [dict get $cell shapes]]
+    lassign [lindex $shapes 0] b1 level b2
+    set columns [lsort -integer -index 0 [lrange $shapes 1 end]]
+    if {$mirrored} { set columns [lreverse $columns] }
+    lassign [lindex $columns 0] x1 y1 x2 y2
+    set xs [expr {$x0 + ($x1 + $x2) / 2}]
+    set top [expr {$y0 + $y2}]
+    rect m1 [expr {$xs - 160}] [expr {$top - $::stub_width}] [expr {$xs + 160}] $top
+    add_pin $row $s $xs [expr {$top - 160}]
+
+    lassign [lindex $columns 1] x1 y1 x2 y2
+    set xd [expr {$x0 + ($x1 + $x2) / 2}]
+    set side [expr {$xd > $xs ? 1 : -1}]
+    set reach [expr {max(abs($xd - $xs), $::pin_pitch + 100)}]
+    set pin [expr {$xs + $side * $reach}]
+    set inner [expr {$x0 + ($side > 0 ? $x1 : $x2)}]
+    rect m1 [expr {min($inner, $pin - 160)}] [expr {$top - $::stub_width}] [expr {max($inner, $pin + 160)}] $top
+    add_pin $row $d $pin [expr {$top - 160}]
+
+    set tab [expr {$xs - $side * 650}]
+    rect m1 [expr {min($x0 + $b1, $tab - 160)}] [expr {$y0 + $level}] \
+            [expr {max($x0 + $b2, $tab + 160)}] [expr {$y0 + $level + $::stub_width}]
+    add_pin $row $g $tab [expr {$y0 + $level + 160}]
+}
+
 # The top terminal is taken right of centre and the bottom one left of it;
 # the bottom stub climbs over the resistor body.
 proc res_pins {row spec cell x0 y0} {
@@ -330,7 +361,10 @@ proc row {name mode groups} {
         set slot_x [expr {$slot_x + $shift}]
         set mirrored [expr {$slot_x + ($width + $tab_reach) / 2 > 0}]
         set left [expr {$mirrored ? $slot_x : $slot_x + $tab_reach}]
-        box [um $left] [um $y0] [um $left] [um $y0]
+        # a MIM cell's slot is widened by mim_margin each side, so it is
+        # placed that far in for its pins to land on its plates
+        set inset [expr {[lindex $spec 1] eq "mim" ? $::mim_margin : 0}]
+        box [um [expr {$left + $inset}]] [um $y0] [um [expr {$left + $inset}]] [um $y0]
         getcell [dict get $cell def]
         identify [lindex $spec 0]
         set x0 [expr {$left - $llx}]
@@ -343,6 +377,8 @@ proc row {name mode groups} {
         } elseif {$kind eq "mim"} {
             mim_pins $name $spec $cell $x0 $dy $mirrored
             set ury [expr {$ury + $::mim_tab_rise + 600}]
+        } elseif {[lindex $spec 9] eq "small"} {
+            small_mos_pins $name $spec $cell $x0 $dy $mirrored
         } else {
             mos_pins $name $spec $cell $x0 $dy $mirrored
         }
@@ -614,6 +650,27 @@ proc label_ports {} {
         }
         port make
     }
+}
+
+# ----------------------------------------------------------------------------
+# Shields and pass-through ports
+# ----------------------------------------------------------------------------
+
+# Two tracks of equal width in one channel trade places, which sets a net's
+# neighbours, for example a quiet net between a sensitive and a switching one.
+proc swap_tracks {row a b} {
+    if {[net_width $a] != [net_width $b]} { error "row $row: $a and $b differ in width" }
+    set y $::track($row,$a)
+    set ::track($row,$a) $::track($row,$b)
+    set ::track($row,$b) $y
+}
+
+# A port that no device of the cell uses, such as a supply passed through, is
+# labelled on a metal3 pad above the last channel.
+proc lone_port {net} {
+    square m3 0 [expr {$::y_next + 500}] 500
+    label $net c metal3
+    port make
 }
 
 # ----------------------------------------------------------------------------
