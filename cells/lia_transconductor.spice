@@ -28,22 +28,40 @@ XN1  pgate nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=
 * The follower current sets V_GS of the input device, so its mismatch is
 * input offset. Source resistors cut the PMOS share by about four, and the
 * diode is fed from its own branch to keep the ib pin above 0.3 V.
-XRD  vdd  psd  vss sky130_fd_pr__res_high_po_2p85 l=220 $ 25 kOhm, 0.25 V at 10 uA, gm*R near 3
+* Each source resistor is four series units, so that the three can be
+* interleaved in one row.
+XRD1 vdd  rd1  vss sky130_fd_pr__res_high_po_2p85 l=54.15 $ quarter of 25.1 kOhm, 0.25 V at 10 uA, gm*R near 3
+XRD2 rd1  rd2  vss sky130_fd_pr__res_high_po_2p85 l=54.15 $ series unit
+XRD3 rd2  rd3  vss sky130_fd_pr__res_high_po_2p85 l=54.15 $ series unit
+XRD4 rd3  psd  vss sky130_fd_pr__res_high_po_2p85 l=54.15 $ series unit
 XPD  pgate pgate psd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ 320 um2, gm/I near 13
-XRA  vdd  psa  vss sky130_fd_pr__res_high_po_2p85 l=220 $ matched to XRD, 0.08 % sigma
+XRA1 vdd  ra1  vss sky130_fd_pr__res_high_po_2p85 l=54.15 $ matched to XRD1, 0.08 % sigma for the four
+XRA2 ra1  ra2  vss sky130_fd_pr__res_high_po_2p85 l=54.15 $ series unit
+XRA3 ra2  ra3  vss sky130_fd_pr__res_high_po_2p85 l=54.15 $ series unit
+XRA4 ra3  psa  vss sky130_fd_pr__res_high_po_2p85 l=54.15 $ series unit
 XPA  xa   pgate psa vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ copy of XPD, sets the follower current
-XRB  vdd  psb  vss sky130_fd_pr__res_high_po_2p85 l=220 $ matched to XRD, 0.08 % sigma
+XRB1 vdd  rb1  vss sky130_fd_pr__res_high_po_2p85 l=54.15 $ matched to XRD1, 0.08 % sigma for the four
+XRB2 rb1  rb2  vss sky130_fd_pr__res_high_po_2p85 l=54.15 $ series unit
+XRB3 rb2  rb3  vss sky130_fd_pr__res_high_po_2p85 l=54.15 $ series unit
+XRB4 rb3  psb  vss sky130_fd_pr__res_high_po_2p85 l=54.15 $ series unit
 XPB  xb   pgate psb vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ copy of XPD, sets the follower current
 
 * ----------------------------------------------------------------------------
 * Flipped voltage followers
 * ----------------------------------------------------------------------------
 
-XM1A xa   inp  sa  vss sky130_fd_pr__nfet_01v8 w=160 l=5 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9 $ 800 um2, input offset sigma near 190 uV
-XM2A sa   ga   vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 160 um2, mirror reference matched to 0.35 %
+* The input devices are drawn as two 80/5 units each and the mirror devices
+* as 10/8 single fingers, the units of the common-centroid rows. Each keeps
+* the finger width of the device it replaces, so both simulate alike.
+XM1A1 xa  inp  sa  vss sky130_fd_pr__nfet_01v8 w=80 l=5 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ half of 800 um2, input offset sigma near 190 uV
+XM1A2 xa  inp  sa  vss sky130_fd_pr__nfet_01v8 w=80 l=5 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ second half
+XM2A1 sa  ga   vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half of 160 um2, mirror reference matched to 0.35 %
+XM2A2 sa  ga   vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ second half
 
-XM1B xb   inn  sb  vss sky130_fd_pr__nfet_01v8 w=160 l=5 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9 $ matched to XM1A
-XM2B sb   gb   vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 160 um2, mirror reference matched to 0.35 %
+XM1B1 xb  inn  sb  vss sky130_fd_pr__nfet_01v8 w=80 l=5 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ matched to XM1A1
+XM1B2 xb  inn  sb  vss sky130_fd_pr__nfet_01v8 w=80 l=5 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ matched to XM1A2
+XM2B1 sb  gb   vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to XM2A1
+XM2B2 sb  gb   vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to XM2A2
 
 * ----------------------------------------------------------------------------
 * Degeneration array
@@ -102,8 +120,10 @@ XRT  rbase vss  vss sky130_fd_pr__res_high_po_0p69 l=36.25 $ 20 uA puts the repl
 
 * error amplifier, native input pair for its 0.45 V common mode
 XAT  otail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA tail, a twentieth of XN0
-XA1  omir  qtop otail vss sky130_fd_pr__nfet_03v3_nvt w=80 l=0.9 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ longest native bin, 72 um2 for offset
-XA2  ogate rtop otail vss sky130_fd_pr__nfet_03v3_nvt w=80 l=0.9 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ matched to XA1
+XA1A omir  qtop otail vss sky130_fd_pr__nfet_03v3_nvt w=40 l=0.9 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ longest native bin, half of 72 um2 for offset
+XA1B omir  qtop otail vss sky130_fd_pr__nfet_03v3_nvt w=40 l=0.9 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ second half, the pair drawn ABBA
+XA2A ogate rtop otail vss sky130_fd_pr__nfet_03v3_nvt w=40 l=0.9 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ matched to XA1A
+XA2B ogate rtop otail vss sky130_fd_pr__nfet_03v3_nvt w=40 l=0.9 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ matched to XA1B
 XAL1 omir  omir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=8 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 160 um2, load mismatch under 0.5 mV
 XAL2 ogate omir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=8 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ matched to XAL1
 
@@ -113,7 +133,14 @@ XOS  oout nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=
 
 * Miller capacitor with a nulling resistor above 1/gm of XO at every corner,
 * so the feedforward zero stays in the left half plane
-XCT  zc   oout sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ about 10 pF, loop crossing 28 to 80 kHz over corners
+* The kit's MIM generator draws plates of at most 30 um, so the larger
+* capacitors are written as equal units.
+XCT1 zc   oout sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5 $ sixth of 9.9 pF, loop crossing 28 to 80 kHz over corners
+XCT2 zc   oout sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5 $ unit
+XCT3 zc   oout sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5 $ unit
+XCT4 zc   oout sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5 $ unit
+XCT5 zc   oout sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5 $ unit
+XCT6 zc   oout sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5 $ unit
 XRZ1 ogate z1 vss sky130_fd_pr__res_high_po_0p35 l=24.15 $ five 25 kOhm sections of R_f's geometry
 XRZ2 z1   z2   vss sky130_fd_pr__res_high_po_0p35 l=24.15 $ series section
 XRZ3 z2   z3   vss sky130_fd_pr__res_high_po_0p35 l=24.15 $ series section
@@ -124,10 +151,15 @@ XRZ5 z4   zc   vss sky130_fd_pr__res_high_po_0p35 l=24.15 $ series section
 * Gain-2 mirrors
 * ----------------------------------------------------------------------------
 
-XM3A1 da  ga   vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ copy of XM2A, own instance for matching
-XM3A2 da  ga   vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ copy of XM2A, own instance for matching
-XM3B1 db  gb   vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ copy of XM2B, own instance for matching
-XM3B2 db  gb   vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ copy of XM2B, own instance for matching
+* two copies of XM2A and of XM2B, in the same single-finger units
+XM3A1 da  ga   vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of XM2A, own instance for matching
+XM3A2 da  ga   vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of XM2A, own instance for matching
+XM3A3 da  ga   vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of XM2A, own instance for matching
+XM3A4 da  ga   vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of XM2A, own instance for matching
+XM3B1 db  gb   vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of XM2B, own instance for matching
+XM3B2 db  gb   vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of XM2B, own instance for matching
+XM3B3 db  gb   vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of XM2B, own instance for matching
+XM3B4 db  gb   vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of XM2B, own instance for matching
 
 * ----------------------------------------------------------------------------
 * Steered cascodes and flip mirror
@@ -150,9 +182,13 @@ XPO2 iout flip vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=4 ad=11.6 as=17.4 pd=
 
 XCB  vcas vcas cbs vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ half of a cascode at half its current
 XRC  cbs  vss  vss sky130_fd_pr__res_high_po_0p69 l=60 $ 10 uA puts the mirror drains near 0.28 V
-XDC  vcas vss  sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF holds vcas while the gates switch
+XDC1 vcas vss  sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ quarter of 5 pF, holds vcas while the gates switch
+XDC2 vcas vss  sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ unit
+XDC3 vcas vss  sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ unit
+XDC4 vcas vss  sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ unit
 
-XM1R vb   vb   sr  vss sky130_fd_pr__nfet_01v8 w=160 l=5 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9 $ replica of XM1A at the same current
+XM1R1 vb  vb   sr  vss sky130_fd_pr__nfet_01v8 w=80 l=5 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ replica of XM1A1 at the same current
+XM1R2 vb  vb   sr  vss sky130_fd_pr__nfet_01v8 w=80 l=5 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ replica of XM1A2
 XRS  sr   vss  vss sky130_fd_pr__res_high_po_0p69 l=85 $ 10 uA puts the follower sources near 0.4 V, mid window
 XDB  vb   vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF against high-pass settle charge
 
@@ -172,48 +208,5 @@ XUH  vcas refp refh vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 
 XDH  refh refn vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow fall for overlap
 XUL  vcas refn refl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast rise to vcas
 XDL  refl refp vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow fall for overlap
-
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-
-cw_nbias  nbias  vss 2f
-cw_pgate  pgate  vss 10f
-cw_psd    psd    vss 2f
-cw_psa    psa    vss 2f
-cw_psb    psb    vss 2f
-cw_xa     xa     vss 5f
-cw_xb     xb     vss 5f
-cw_ga     ga     vss 10f
-cw_gb     gb     vss 10f
-cw_sa     sa     vss 10f
-cw_sb     sb     vss 10f
-cw_centre centre vss 10f
-cw_on0    on0    vss 2f
-cw_on1    on1    vss 5f
-cw_on2    on2    vss 10f
-cw_da     da     vss 5f
-cw_db     db     vss 5f
-cw_flip   flip   vss 10f
-cw_vcas   vcas   vss 10f
-cw_cbs    cbs    vss 2f
-cw_sr     sr     vss 2f
-cw_refn   refn   vss 2f
-cw_refp   refp   vss 5f
-cw_refh   refh   vss 10f
-cw_refl   refl   vss 10f
-cw_vtune  vtune  vss 20f
-cw_oout   oout   vss 5f
-cw_rtop   rtop   vss 5f
-cw_qtop   qtop   vss 5f
-cw_rbase  rbase  vss 5f
-cw_otail  otail  vss 2f
-cw_omir   omir   vss 2f
-cw_ogate  ogate  vss 5f
-cw_z1     z1     vss 2f
-cw_z2     z2     vss 2f
-cw_z3     z3     vss 2f
-cw_z4     z4     vss 2f
-cw_zc     zc     vss 5f
 
 .ends lia_transconductor

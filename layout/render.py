@@ -1,17 +1,19 @@
 # ============================================================================
-# render.py  Preamplifier layout picture for the documents
+# render.py  Layout picture of one drawn cell for the documents
 # ============================================================================
 
-# Writes doc/lia_preamp_layout.png from build/layout/lia_preamp.gds:
-#   $PYTHON_EXE layout/render.py [GDS] [PNG] [WIDTH]
+# The picture of a cell goes to doc/CELL_layout.png unless PNG is given:
+#   $PYTHON_EXE layout/render.py build/layout/CELL.gds [PNG] [WIDTH]
 
 import sys
+from pathlib import Path
 
-import klayout.db as db
 import klayout.lay as lay
 
-gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/lia_preamp.gds"
-png = sys.argv[2] if len(sys.argv) > 2 else "doc/lia_preamp_layout.png"
+if len(sys.argv) < 2:
+    sys.exit("usage: render.py GDS [PNG] [WIDTH]")
+gds = sys.argv[1]
+png = sys.argv[2] if len(sys.argv) > 2 else f"doc/{Path(gds).stem}_layout.png"
 width = int(sys.argv[3]) if len(sys.argv) > 3 else 420
 
 # ----------------------------------------------------------------------------
