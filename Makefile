@@ -68,8 +68,13 @@ $(LAYOUT_CELLS:%=layout-%): layout-%:
 	@test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*/magic.log; exit 1; }
 	cp build/layout/$*/$*.gds build/layout/$*.gds
 
+# pictures of the preamplifier and the transconductor for the documents
+PICTURE_CELLS := lia_preamp lia_transconductor
+
 layout-picture: layout
-	$(PYTHON_EXE) layout/render.py build/layout/lia_preamp.gds doc/lia_preamp_layout.png
+	for cell in $(PICTURE_CELLS); do \
+	  $(PYTHON_EXE) layout/render.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # Crossings of the ranges, outside CI (make -j4 crossings)
