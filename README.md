@@ -146,9 +146,9 @@ is on the pending list.
 |---|---|
 | cells/ | one subcircuit a file: lia_bias, lia_preamp, lia_highpass, lia_transconductor, lia_tia, and the top cell lia |
 | benches/ | ngspice decks, one a figure or block; include/ holds the shared source network, load and measurements; model/ holds the model bench's decks, plots/ the datasheet's sweeps |
-| signoff/ | the configurations lia.toml (the chain) and lia_preamp.toml (the drawn preamplifier), the locked limits and the pending list |
+| signoff/ | the configurations lia.toml (the chain) and one for each drawn block (lia_preamp, lia_transconductor, lia_tia, lia_highpass, lia_bias), the locked limits and the pending list |
 | crossings/ | the configuration of the crossings of the ranges, run by `make -j4 crossings` outside CI |
-| layout/ | the preamplifier's layout script for batch Magic and the script that draws its picture |
+| layout/ | a layout script for batch Magic for each block, the row placer and wiring that they share (rows.tcl), and the script that draws a block's picture |
 | models/ | the Verilog-A block models and the top-cell model lia_model |
 | modelfit/ | the model bench: block runs, parameter fit, model runs and readout (`python3 -m modelfit`) |
 | tests/ | tests of the benches' measurements on ideal cells (tests/cases/), of the datasheet generator, planted faults (tests/faults/) |
