@@ -1,4 +1,4 @@
-* startup_cases: bench current 1 ms after the supply, a 10 ms supply ramp, and a supply off time
+* startup_cases: bench current 1 ms after the supply, a 10 ms supply ramp, and a supply dip
 .param f_sig=10k exc_amp=0 ref_run=0 code=0 bw_on=1
 .include ../cells/lia.spice
 .include include/chain.inc
@@ -9,8 +9,6 @@ save vdd out vcm xdut.pre_p xdut.pre_n xdut.gm_p xdut.gm_n xdut.vb xdut.gm_vtune
 op
 let vsup = v(vdd)
 set vsupply = $&vsup
-let outdc = v(out) - v(vcm)
-set out_dc = $&outdc
 destroy all
 
 * ibias arrives 1 ms after a 20 us supply ramp; settling is timed from ibias

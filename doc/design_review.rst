@@ -13,7 +13,11 @@ table below keeps each failing case, its severity, the fix and the bench or run
 of this project that covers it. Figures from this project's own runs come from
 transistors. Sections 2 to 5 were written before the preamplifier was drawn,
 so their figures come from the schematic of each block with estimated wire
-loads. The figures of section 6 have the preamplifier extracted. A bench named here is a deck under benches/,
+loads. The figures of section 6 have the preamplifier extracted, and those of
+sections 7 and 8 have the preamplifier, the transconductor, the tia and the
+high-pass extracted. Findings L1, P6 and P10 stay open with the start-up, and
+L2, L4, L5, P7, P8, P9 and P12 belong to the drawn macro and the dual-phase
+channel, which are not built yet. A bench named here is a deck under benches/,
 run by ``signoff sim signoff/lia.toml BENCH --corner CORNER`` or by
 ``signoff run signoff/lia.toml``.
 
@@ -300,3 +304,158 @@ review. Figures named here come from the runs given in the last column.
        specification is built. Three attempts are recorded (design notes,
        section 5.4).
      - startup_cases (row startup_slow_ramp, pending)
+
+7 Landed-design review
+======================
+
+The landed design, with the preamplifier drawn and the model and datasheet
+built, was read cell by cell and bench by bench, and a set of transistor cases
+outside the project's benches was simulated at the five corners (phase,
+harmonic, 37 kHz, sensor readout, the eight codes, a 100× overload, 5 kHz with
+bw = 0, and the input common mode at 0 and 0.3 V at tt, ss_cold and ff_hot).
+All of those cases stayed within their bounds. The findings are given in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - settle.ctl held each coupled node near vb but never judged out or
+       the differential residual. With G(000)·R_f ≈ 120, 5 mV of residual
+       puts 0.6 V at out while the start-up reads settled, and start-up ran
+       with bw = 1 only.
+     - Risks startup
+     - Open. A settle.ctl that also judges the settle pulse over and out −
+       vcm within 10 mV of its value at the operating point, with a bw = 0
+       case, was built with the supply-valid start-up and is not kept with
+       it (design notes, section 10.9).
+     - Not yet covered
+   * - L2
+     - The datasheet's figure of merit uses the 387 kHz bandwidth while the
+       product is verified to 100 kHz, the 87.8 µV reserve point puts about
+       0.86 V peak at out beyond the verified ±0.6 V, and the 0.2 µV
+       resolution is the reserve case's amplitude.
+     - Minor (datasheet)
+     - Open. The figure of merit is to be given with the verified reference
+       range beside the −3 dB bandwidth, the reserve point held to a
+       verified tia swing, and the resolution derived from the measured
+       noise, marked as an estimate.
+     - Not yet covered (with the drawn macro)
+   * - L3
+     - The followers' body effect is missing from the gain budget. G(000) is
+       about 1.2 mS against the 2/R_deg ≈ 1.54 mS that the tuning replica
+       implies, and the tuning loop holds R_deg but not n.
+     - Minor
+     - Closed. The transconductor bench prints the followers' slope factor
+       n (follower_n), 1.202 to 1.217 over the five corners with the cell
+       extracted, which is ±0.05 dB on the gain, and its line is in the gain
+       budget of the design notes (section 9.8). The follower window's two
+       margins are a row of the project's own.
+     - Row vb_window (transconductor bench, at least 100 mV at every
+       corner)
+   * - L4
+     - The input common-mode range of 0 to 0.3 V is stated but every deck
+       runs at 0.2 V.
+     - Minor
+     - Open. Gain and noise at 0 and 0.3 V at ss_cold as a case of the
+       project, named by the datasheet.
+     - Not yet covered (with the drawn macro)
+   * - L5
+     - The chain's code-111 step is 0.3 to 0.6 dB short of the
+       transconductor's alone (17.21 against 17.75 dB at ss_hot), and the
+       model follows the block, so the model's code-111 gain is off the
+       chain and no row compares them.
+     - Minor
+     - Open. The code-dependent loss between the coupling and the followers
+       is to be found, put into the model, and compared at code 111.
+     - Not yet covered (with the drawn macro)
+
+8 Review of the steps beyond the specification
+==============================================
+
+The plan's steps beyond the specification (start-up from any supply ramp,
+every block drawn, the drawn macro, the dual-phase channel) were reviewed with
+the specification and the landed design in hand. The findings are given in the
+table below, numbered on from the plan's review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P6
+     - A slope hold that ignores 20 mV of ripple keeps the settle pulse
+       about 4 ms after the 20 µs ramp, and a preamplifier reference frozen
+       at the trip does not help below the preamplifier's onset (about
+       1.5 V at tt, 1.58 V at ss_cold), because its outputs step when it
+       starts to regulate.
+     - Blocks startup_slow_ramp and bias_startup
+     - Open. A level detector that discharges the timer, a preamplifier
+       common mode referred to a level that does not follow VDD, and a timer
+       started by a common-mode sense were built and met the start-up rows,
+       but put 4 of 30 mismatch samples into an operating point with the
+       settle switches closed, so they are not kept (design notes, sections
+       10.4 and 10.9). No slope hold is used.
+     - Row startup_slow_ramp, pending
+   * - P7
+     - Switching between single and dual mode moves gate charge onto the
+       shared coupled nodes, a Q replica without bias pulls vb down by
+       about 0.2 V, and out_q switched onto vcm drags the divider for about
+       75 ms.
+     - Blocks the dual-phase channel's mode change
+     - Open. Both channels biased in both modes, vb from the I cell only,
+       out_q held by the Q tia's own loop, settle restarted on every edge
+       of dual.
+     - Not yet covered (dual-phase channel)
+   * - P8
+     - Icarus through d_cosim runs once in an ngspice process, so a deck
+       that starts with an operating point runs its transient with a frozen
+       reference.
+     - Blocks every logic bench
+     - Open. One analysis a deck wherever the logic acts, command benches
+       that combine them, and the single-mode reference path in
+       transistor gates outside the logic.
+     - Not yet covered (dual-phase channel)
+   * - P9
+     - A 64-code phase row on the chain takes 30 to 60 minutes a corner.
+     - Risks the CI budget
+     - Open. Every code's edges checked in the Icarus bench, the edge times
+       at every code from one short transient, the chain at one code, and
+       the 64-code sweep a recorded make target.
+     - Not yet covered (dual-phase channel)
+   * - P10
+     - The start-up criteria disagreed: 0.5 mV of differential residual is
+       60 mV at out, and a final value read at the run's end hides a slow
+       tail.
+     - Minor
+     - Open, with L1. The out − vcm test against the operating point was
+       built with the supply-valid start-up and is not kept with it.
+     - Not yet covered
+   * - P11
+     - The high-pass's locked row hp_inphase_5k passes up to a 2.4 kHz
+       corner, twelve times the worst today, so it hardly sees a fault of
+       the drawn cell.
+     - Minor
+     - Closed. The drawn cell keeps two rows of the project's own on its
+       extracted netlist: the coupled nodes against vb at ss_hot and
+       ff_hot, and the corner at the nominal vaj.
+     - Rows coupling_bias_hot and f_hp_nominal of configuration
+       lia_highpass, on the extracted cell
+   * - P12
+     - The Q cell's reference edges reach the shared coupled nodes at a
+       quarter period, where the I channel rectifies them, and every bench
+       subtracts its zero-input run.
+     - Risks the in-phase output in dual mode
+     - Open. A row on the zero-input out − vcm between dual = 0 and
+       dual = 1.
+     - Not yet covered (dual-phase channel)

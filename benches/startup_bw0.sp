@@ -1,25 +1,0 @@
-* startup_bw0: supply and bench current ramped in 20 us with the narrow preamplifier bandwidth
-.param f_sig=10k exc_amp=0 ref_run=0 code=0 bw_on=0
-.include ../cells/lia.spice
-.include include/chain.inc
-
-.control
-save vdd out vcm xdut.pre_p xdut.pre_n xdut.gm_p xdut.gm_n xdut.vb xdut.gm_vtune vdd#branch
-+ xdut.settle
-op
-let vsup = v(vdd)
-set vsupply = $&vsup
-let outdc = v(out) - v(vcm)
-set out_dc = $&outdc
-destroy all
-
-alter @vdd[pwl] = [ 0 0 20u $vsupply 1 $vsupply ]
-alter @iib[pwl] = [ 0 0 20u 10u 1 10u ]
-alter @vrefs[pulse] = [ 0 $vsupply 0 20u 10n 1 2 ]
-tran 0.1u 600u 0 0.2u uic
-set t_origin = 0
-set t_stop = 600u
-set settle_name = settle_bw0_us
-.endc
-.include include/settle.ctl
-.end
