@@ -182,7 +182,7 @@ the KLayout deck and in Magic's full rules for every block.
 
 | Block | Size | Area | LVS | Wiring capacitance | Row on the extracted block | Worst |
 |---|---|---|---|---|---|---|
-| lia_preamp | 174.4 × 568.2 µm | 99,107 µm² | 64 devices, 17 ports | 5263 fF | preamp_noise_10k, at most 30 nV/rtHz | 12.59 nV/rtHz (ff_hot) |
+| lia_preamp | 174.4 × 568.2 µm | 99,107 µm² | 64 devices, 17 ports | 5263 fF | preamp_noise_10k, at most 30 nV/rtHz | 12.54 nV/rtHz (ss_hot) |
 | lia_transconductor | 185.7 × 419.0 µm | 77,809 µm² | 111 devices, 17 ports | 3667 fF | gm_rectify_10k, ±5% | −0.063% (ss_hot) |
 | lia_tia | 156.4 × 110.4 µm | 17,269 µm² | 20 devices, 7 ports | 684 fF | tia_pm, at least 55° | 75.4° (ff_hot) |
 | lia_highpass | 124.5 × 178.2 µm | 22,174 µm² | 24 devices, 9 ports | 1435 fF | hp_inphase_5k, ±10% | −0.068% (ss_hot) |
