@@ -1,4 +1,4 @@
-* coupling: in-phase error at 5 kHz, corner and bias of the coupling in the chain
+* coupling: in-phase error at 5 kHz, corner, bias and difference of the coupling in the chain
 .param f_sig=5k exc_amp=0 ref_run=0 code=0 bw_on=1
 
 * Only the coupling is drawn here, so the blocks around it come in as
@@ -25,6 +25,10 @@ let coupling_bias_mv = 1e3 * (v(xdut.gm_p) - v(xdut.vb))
 echo "coupling_bias_mv = $&coupling_bias_mv"
 let coupling_bias_mv = 1e3 * (v(xdut.gm_n) - v(xdut.vb))
 echo "coupling_bias_mv = $&coupling_bias_mv"
+
+* difference of the coupled nodes
+let coupling_difference_mv = 1e3 * (v(xdut.gm_p) - v(xdut.gm_n))
+echo "coupling_difference_mv = $&coupling_difference_mv"
 destroy all
 
 * in-phase share of the coupled signal at 5 kHz

@@ -17,6 +17,18 @@ def test_coupling_known_answer(run_deck):
     assert figures["inphase_error_5k_pct"] == pytest.approx([-1.932], abs=0.003)
     assert figures["f_hp_hz"] == pytest.approx([990.0], rel=0.003)
     assert figures["coupling_bias_mv"] == pytest.approx([0, 0], abs=0.01)
+    assert figures["coupling_difference_mv"] == pytest.approx([0], abs=0.001)
+
+
+# outp sits 0.4 mV and outn 0.1 mV below vb, so the difference is -0.3 mV.
+# A swapped sign reads +0.3 mV, one side alone -0.4 or +0.1 mV, and a factor
+# of two -0.6 or -0.15 mV.
+def test_coupling_difference_known_answer(run_deck):
+    result, figures = run_deck(
+        "coupling", {"lia_highpass": "tests/cases/leaky_highpass/lia_highpass.spice"})
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["coupling_bias_mv"] == pytest.approx([-0.4, -0.1], abs=0.002)
+    assert figures["coupling_difference_mv"] == pytest.approx([-0.3], abs=0.002)
 
 
 def test_coupling_fails_on_missing_cell(run_deck):

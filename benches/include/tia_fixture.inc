@@ -15,13 +15,15 @@ iib   ib   0    dc 10u
 * Source and drive
 * ----------------------------------------------------------------------------
 
-* The transconductor's iout, held at vcm in the chain, presents 5.6 to
-* 6.2 MOhm beside 0.109 to 0.116 pF over the five corners at 10 kHz, with
-* its 20 fF of wire, at either reference level. The larger of each is used,
-* which reads the loop margin up to 0.3 degrees under each corner's own
-* source. It returns to mid-supply so that it carries no DC current.
+* The drawn transconductor's iout, held at vcm as in the chain, presents
+* 5.57 to 6.19 MOhm beside 0.184 to 0.193 pF at 10 kHz over the five corners
+* and both reference levels, with the top cell's 20 fF of wire (bench
+* iout_source of lia_transconductor, extracted). The largest of each, rounded
+* up, is used because it is the conservative side for the loop margin. The
+* droop grows the other way, and tia_droop reads it at the smallest source too.
+* The source returns to mid-supply so that it carries no DC current.
 rsrc  in   mid  6.2meg
-csrc  in   0    0.12p
+csrc  in   0    0.194p
 iin   in   0    dc 0 ac 1     $ drawn out of in, as by iout with ref high
 
 * ----------------------------------------------------------------------------
