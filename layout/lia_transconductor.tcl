@@ -118,6 +118,10 @@ proc input_pair {} {
     }
     lappend items "|" [lreplace $dummy 0 0 xm1d2]
     row pair single [list [list vss p $items]]
+
+    # sa inp inn sb, so that each input runs between the other input and
+    # its own follower source
+    swap_tracks pair inn sa
 }
 
 # Follower sources about their diode, the bias copies mirrored in pairs
