@@ -5,9 +5,12 @@
 
 .control
 save vdd out vcm xdut.pre_p xdut.pre_n xdut.gm_p xdut.gm_n xdut.vb xdut.gm_vtune vdd#branch
++ xdut.settle
 op
 let vsup = v(vdd)
 set vsupply = $&vsup
+let outdc = v(out) - v(vcm)
+set out_dc = $&outdc
 destroy all
 
 alter @vdd[pwl] = [ 0 0 20u $vsupply 1 $vsupply ]

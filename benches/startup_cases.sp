@@ -9,6 +9,8 @@ save vdd out vcm xdut.pre_p xdut.pre_n xdut.gm_p xdut.gm_n xdut.vb xdut.gm_vtune
 op
 let vsup = v(vdd)
 set vsupply = $&vsup
+let outdc = v(out) - v(vcm)
+set out_dc = $&outdc
 destroy all
 
 * ibias arrives 1 ms after a 20 us supply ramp; settling is timed from ibias
