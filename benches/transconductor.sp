@@ -192,10 +192,16 @@ alter rrefp = 1e9
 * saturation where its gm over its drain conductance falls to about 10. For
 * the input device, at the upper end, the source's slope against the input
 * falls to 90% of its slope at vb; for the mirror device, at the lower end,
-* the gate node moves by a tenth of the source node. The upward sweep stops at
-* 0.5 V, because beyond it the inputs near the supply converge only through
-* ngspice's transient fallback at ss_cold and ff_cold. An end outside either
+* the gate node moves by a tenth of the source node. An end outside either
 * sweep fails its measure and voids the run.
+*
+* The shunt gives the pseudo-resistor wells (xhp.midp, xhp.midn) a defined
+* level while the switches short their ends. They float on femtoampere
+* leakage there, and near the upper end at ss_cold the sweep's operating
+* points missed them through gmin and source stepping. The shunt equals the
+* project's gmin, and it moves the nodes that the window is read from by
+* microvolts, because the switches hold the coupled nodes.
+option gshunt=1e-15
 alter vsettle dc = $vh
 dc vshift 0 0.5 5m
 set upward = $curplot

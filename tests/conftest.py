@@ -20,7 +20,7 @@ def write_config(path, bench, overrides):
         "cells = [" + ", ".join(f'"{cell}"' for cell in CELLS) + "]",
         'schematic = "tests/cases/ideal/{cell}.spice"',
         "[spice]",
-        'init = ["set num_threads=1"]',
+        'init = ["set num_threads=1", "optran 1 1 1 0 10u 0"]',
     ]
     for cell, schematic in overrides.items():
         lines += ["[[cell]]", f'name = "{cell}"', f'schematic = "{schematic}"']
