@@ -5,9 +5,9 @@
 CONFIG  ?= signoff/lia.toml
 CORNER  ?= tt
 PYTHON  ?= python3
-BENCHES := gain noise rectify rectify_range cmrr startup power highpass transconductor \
-           stability_preamp stability_transconductor stability_tia stability_tuning preamp \
-           preamp_pair_noise tia bias
+BENCHES := gain noise rectify rectify_range rectify_100k cmrr startup startup_cases power \
+           highpass transconductor stability_preamp stability_transconductor stability_tia \
+           stability_tuning preamp preamp_pair_noise tia bias
 
 .PHONY: all test measure-tests signoff lock layout models model layout-picture $(BENCHES) crossings crossings-report crossings-mismatch clean
 

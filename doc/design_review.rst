@@ -13,11 +13,12 @@ table below keeps each failing case, its severity, the fix and the bench or run
 of this project that covers it. Figures from this project's own runs come from
 transistors. Sections 2 to 5 were written before the preamplifier was drawn,
 so their figures come from the schematic of each block with estimated wire
-loads. The figures of section 6 have the preamplifier extracted, and those of
-sections 7 and 8 have the preamplifier, the transconductor, the tia and the
-high-pass extracted. Findings L1, P6 and P10 stay open with the start-up, and
-L2, L4, L5, P7, P8, P9 and P12 belong to the drawn macro and the dual-phase
-channel, which are not built yet. A bench named here is a deck under benches/,
+loads. The figures of sections 6, 7 and 8 have the preamplifier extracted
+and the other blocks as schematics. Those of section 9 have the
+preamplifier, the transconductor, the tia and the high-pass extracted, with
+the bias block as a schematic. Findings P6 and D14 stay open with the
+supply-valid start-up, and L2, L4, L5, P7, P8, P9 and P12 belong to the drawn
+macro and the dual-phase channel, which are not built yet. A bench named here is a deck under benches/,
 run by ``signoff sim signoff/lia.toml BENCH --corner CORNER`` or by
 ``signoff run signoff/lia.toml``.
 
@@ -331,11 +332,12 @@ table below.
        puts 0.6 V at out while the start-up reads settled, and start-up ran
        with bw = 1 only.
      - Risks startup
-     - Open. A settle.ctl that also judges the settle pulse over and out −
-       vcm within 10 mV of its value at the operating point, with a bw = 0
-       case, was built with the supply-valid start-up and is not kept with
-       it (design notes, section 10.9).
-     - Not yet covered
+     - Closed for the output. settle.ctl judges the settle pulse over and
+       out − vcm within 10 mV of its value at the operating point in every
+       start-up row (finding D16). The bw = 0 case comes with the
+       supply-valid start-up.
+     - Rows startup, startup_late_ibias, startup_power_cycle; the bw = 0
+       case pending with the supply-valid start-up
    * - L2
      - The datasheet's figure of merit uses the 387 kHz bandwidth while the
        product is verified to 100 kHz, the 87.8 µV reserve point puts about
@@ -438,18 +440,19 @@ table below, numbered on from the plan's review.
        60 mV at out, and a final value read at the run's end hides a slow
        tail.
      - Minor
-     - Open, with L1. The out − vcm test against the operating point was
-       built with the supply-valid start-up and is not kept with it.
-     - Not yet covered
+     - Closed. out − vcm is judged against its value at the operating
+       point, not at the run's end (finding D16).
+     - Rows startup, startup_late_ibias, startup_power_cycle
    * - P11
      - The high-pass's locked row hp_inphase_5k passes up to a 2.4 kHz
        corner, twelve times the worst today, so it hardly sees a fault of
        the drawn cell.
      - Minor
-     - Closed. The drawn cell keeps two rows of the project's own on its
-       extracted netlist: the coupled nodes against vb at ss_hot and
-       ff_hot, and the corner at the nominal vaj.
-     - Rows coupling_bias_hot and f_hp_nominal of configuration
+     - Closed. The first two rows of the drawn cell repeated the chain's
+       bounds and could not fail (finding D13). The drawn cell now holds the
+       corner at the nominal vaj to at most 700 Hz and the difference of the
+       coupled nodes to ±0.4 mV, both at every corner.
+     - Rows f_hp_nominal and coupling_difference of configuration
        lia_highpass, on the extracted cell
    * - P12
      - The Q cell's reference edges reach the shared coupled nodes at a
@@ -459,3 +462,105 @@ table below, numbered on from the plan's review.
      - Open. A row on the zero-input out − vcm between dual = 0 and
        dual = 1.
      - Not yet covered (dual-phase channel)
+
+9 Review of the drawn blocks
+============================
+
+The transconductor, the tia and the high-pass coupling were drawn,
+extracted and put back into the chain, and the chain, its benches and the
+time of a clean-clone CI run were read again. The findings are given in the
+table below, numbered on from section 8. Figures named here come from the
+runs in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D13
+     - The drawn high-pass's rows repeated the chain's bounds on the same
+       cell. f_hp_nominal (at most 2 kHz) read 186 Hz at worst and
+       coupling_bias_hot (±50 mV) −0.043 mV, so neither could fail.
+     - Serious (P11 read closed on rows that see nothing)
+     - The corner at the nominal vaj is held to at most 700 Hz at every
+       corner (8° at 5 kHz, 1% of in-phase signal), and the difference of
+       the coupled nodes to ±0.4 mV at every corner, because it reaches out
+       about 120 times larger. Worst 186.4 Hz (ss_hot) and below 10 nV.
+     - Rows f_hp_nominal and coupling_difference of lia_highpass (coupling
+       bench, extracted); tests/test_coupling.py
+   * - D14
+     - The supply-valid start-up could hold the coupling shorted for ever,
+       and the cause of its mismatch failure was inferred, not read from a
+       failing sample.
+     - Serious (blocks the slow-ramp row and the drawn bias)
+     - Open. The failing samples are to be read first, the pulse bounded
+       by a hard limit after the supply is valid, and the sense referred to
+       the common-mode loop's replica point.
+     - Not yet covered (rows startup_slow_ramp, lia_bias and startup_rows
+       pending)
+   * - D15
+     - The tia's droop at 100 kHz read 1.30% at ss_hot before the 4 µA
+       tail, but no row held it, the only 100 kHz rectification row ran at
+       tt, and the tia fixture's source came from the schematic
+       transconductor.
+     - Serious (a fixed corner failure could return unseen)
+     - The fixture's source is read from the extracted transconductor at
+       every corner (5.57 to 6.19 MOhm beside 0.184 to 0.193 pF) and set to
+       the largest of each. The droop is a row at every corner, read with
+       the largest and the smallest source, and the 100 kHz rectification is
+       a row at ss_cold and ss_hot.
+     - Rows tia_droop_100k of lia_tia (worst 0.489%, ss_hot) and
+       rectify_100k_slow of lia (−2.09% at ss_cold, −4.08% at ss_hot);
+       bench iout_source of lia_transconductor
+   * - D16
+     - Taking the supply-valid start-up out also took the settle-over and
+       out − vcm tests out of settle.ctl, so start-up was judged on nodes
+       again.
+     - Minor
+     - settle.ctl again holds the settle pulse over and out − vcm within
+       10 mV of its value at the operating point, beside the nodes, and
+       every start-up row is judged with it. startup_late_ibias moved from
+       27.5 to 41.0 µs at tt because the pulse now ends last. The 20 µs
+       ramp with bw = 0 comes with the supply-valid start-up's cases, which
+       are pending.
+     - Rows startup, startup_late_ibias, startup_power_cycle and
+       startup_slow_ramp (pending); tests/test_measurements.py
+   * - D17
+     - CI took 1719 s on a clean clone, three times its time before the
+       blocks were extracted, and the drawn bias and the macro are still to
+       come. rectify_mismatch alone took 5679 CPU-seconds.
+     - Risks the CI budget
+     - The rectify decks take 50 time points a period at 5 and 10 kHz and
+       200 at 100 kHz instead of 400, and average with a curvature term in
+       place of the plain trapezoid, whose quadrature error had set the old
+       step. A source that drives nothing keeps a breakpoint at every
+       reference edge's end. Every period, edge, sample and corner is kept.
+     - Design notes, sections 5.7 and 5.8 (figures within 0.002 points of
+       the old settings at tt and ss_cold); tests/test_window_average.py;
+       CI time in the stop's record
+   * - D18
+     - The transconductor bench's window sweep fell back to transient
+       operating points at 14 points at ss_cold, so the window figure there
+       rested on points that may not have settled.
+     - Minor
+     - The window sweeps run with a 1e-15 S shunt, which gives the floating
+       pseudo-resistor wells a level and leaves the window's ends unchanged
+       to seven digits. Every configuration turns ngspice's transient
+       fallback off (``optran 1 1 1 0 10u 0``), so a missed operating point
+       voids the run in every deck.
+     - Row vb_window at the five corners; tests/test_operating_point.py
+   * - D19
+     - The scope line of this table gave sections 7 and 8 four extracted
+       blocks where they had the preamplifier only. In the transconductor's
+       pair row inp ran beside its own follower source and inn beside vss.
+     - Minor
+     - The scope line is mended. One track swap in the pair row's channel
+       orders the tracks sa, inp, inn, sb, so that inp sees 26.5 fF to sa
+       and 15.9 fF to vss and inn 27.6 fF to sb and 15.2 fF to vss.
+     - LVS and DRC of lia_transconductor; extracted capacitances of the
+       chain's run at ss_cold
+

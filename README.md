@@ -110,9 +110,10 @@ The main job, the rectify bench at the typical corner:
 
     make rectify                 # signoff sim signoff/lia.toml rectify --corner tt
 
-Any bench at any corner: `make BENCH CORNER=ss_cold`. The preamplifier's layout is drawn by
-`make layout` into build/layout/lia_preamp.gds, which the chain's benches need, and
-`make layout-picture` redraws doc/lia_preamp_layout.png from it. The tests that CI runs:
+Any bench at any corner: `make BENCH CORNER=ss_cold`. `make layout` draws the four drawn blocks
+into build/layout/CELL.gds, which the chain's benches need, and `make layout-picture` redraws
+the pictures of the preamplifier and the transconductor in doc/ from them. The tests that CI
+runs:
 
     make test                    # measurement tests, then signoff run on every configuration
 
