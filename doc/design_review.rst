@@ -539,9 +539,9 @@ runs in the last column.
        place of the plain trapezoid, whose quadrature error had set the old
        step. A source that drives nothing keeps a breakpoint at every
        reference edge's end. Every period, edge, sample and corner is kept.
-     - Design notes, sections 5.7 and 5.8 (figures within 0.002 points of
-       the old settings at tt and ss_cold); tests/test_window_average.py;
-       CI time in the stop's record
+     - Design notes, sections 5.7, 5.8 and 5.11 (figures within 0.004
+       points of the old settings at 10 kHz, CI 751 s on a clean clone);
+       tests/test_window_average.py
    * - D18
      - The transconductor bench's window sweep fell back to transient
        operating points at 14 points at ss_cold, so the window figure there

@@ -31,66 +31,65 @@ the last runs of both configurations and the plots of `make plots`.
 
 ## 1 Results
 
-The table gives the worst figure over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot)
+The tables give the worst figure over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot)
 and, where a row says so, over 30 fixed-seed mismatch samples at tt. Every figure but the three
-marked model comes from transistors, simulated in ngspice by `signoff run signoff/lia.toml` (configuration lia, kind
-models) on commit cef201f, when only the preamplifier was drawn. In that run the preamplifier was
-simulated from its extracted layout (capacitance only, section 5) and the other blocks from their
-schematics with estimated wire loads. Since then the transconductor, the tia and the high-pass
-coupling are drawn too, and the chain simulates all four from their extracted layouts, with only
-the bias block as a schematic. No whole run of configuration lia on this commit has been copied
-into this table yet. The rows of the drawn blocks' own configurations on this commit are given in
-section 5, and the new row vb_window below.
-Every bench runs with gmin at 1e-15 S (design notes, section 2.4).
-signoff's own table marks these rows "on the schematic", and its run notes name the four blocks
-that are simulated from their SPICE netlists with no layout extracted.
+marked model comes from transistors, simulated in ngspice by `signoff run signoff/lia.toml`
+(configuration lia, kind models) in the clean-clone CI run of commit 3623e56. In that run the
+preamplifier, the high-pass coupling, the transconductor and the tia were simulated from their
+extracted layouts (capacitance only, section 5), and the bias block, which is not drawn yet,
+from its schematic, with the top cell's estimated wire loads between the blocks. signoff's own
+table therefore marks these rows "on the schematic", and its run notes name lia_bias as the
+block simulated from its SPICE netlist. Every bench runs with gmin at 1e-15 S (design notes,
+section 2.4), and none may fall back to a transient operating point (design notes, section
+5.10).
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Chain gain at 10 kHz, code 000 | 76 to 86 dB | 78.96 dB (80.46 dB at ss_cold) | ff_hot |
-| Code 000 gain less code 111 gain | 14 to 22 dB | 17.21 dB | ss_hot |
-| Input-referred noise at 10 kHz, extracted preamplifier | at most 30 nV/rtHz | 12.55 nV/rtHz | ss_hot |
-| Input-referred noise at 5 kHz (stretch), extracted preamplifier | at most 15 nV/rtHz | 13.13 nV/rtHz | tt |
+| Chain gain at 10 kHz, code 000 | 76 to 86 dB | 78.81 dB (80.34 dB at ss_cold) | ff_hot |
+| Code 000 gain less code 111 gain | 14 to 22 dB | 17.19 dB | ss_hot |
+| Input-referred noise at 10 kHz | at most 30 nV/rtHz | 12.55 nV/rtHz | ss_hot |
+| Input-referred noise at 5 kHz (stretch) | at most 15 nV/rtHz | 13.13 nV/rtHz | tt |
 | Averaged output, 20 µV at 10 kHz, against 2·A·Vin/π | ±5% | +0.016% | ss_cold |
-| Averaged output at 5 kHz and 100 kHz, bw = 1 | ±10% | −2.98% (100 kHz) | tt |
-| Chain CMRR at 10 kHz, 30 samples, extracted preamplifier | at least 60 dB | 89.3 dB | tt |
-| Phase margin, preamplifier common-mode loop | at least 55° | 83.1° | ss_cold |
-| Phase margin, preamplifier gm2 loop | at least 55° | 85.6° | ff_hot |
-| Phase margin, regulated cascodes | at least 55° | 83.0° | ss_hot |
-| Phase margin, follower loops | at least 55° | 63.7° | ss_cold |
-| Phase margin, transimpedance loop | at least 55° | 81.2° | ff_cold |
+| Averaged output at 5 kHz and 100 kHz, bw = 1 | ±10% | −2.72% (100 kHz) | tt |
+| Chain CMRR at 10 kHz, 30 samples | at least 60 dB | 89.3 dB | tt |
+| Phase margin, preamplifier common-mode loop | at least 55° | 77.6° | ss_cold |
+| Phase margin, preamplifier gm2 loop | at least 55° | 85.2° | ff_cold |
+| Phase margin, regulated cascodes | at least 55° | 83.1° | ss_hot |
+| Phase margin, follower loops | at least 55° | 64.2° | ss_cold |
+| Phase margin, transimpedance loop | at least 55° | 75.4° | ff_hot |
 | Start-up, 20 µs supply ramp | at most 200 µs | 59.1 µs | ss_hot |
-| Supply power, reference running, typical | at most 1900 µW | 737 µW | tt |
+| Supply power, reference running, typical | at most 1900 µW | 744 µW | tt |
 | Model code-000 gain less transistor chain gain (model) | ±1 dB | +0.15 dB | ss_hot |
-| Reserve, 200 nV beside a 20 µV tone at 13 kHz, after 0.5 s (model) | ±10% | −0.16% | ff_hot |
-| Sensor recovered from 100 Ω to 10 kΩ (stretch, model) | ±2% | +0.004% | ss_cold |
+| Reserve, 200 nV beside a 20 µV tone at 13 kHz, after 0.5 s (model) | ±10% | −0.17% | ff_hot |
+| Sensor recovered from 100 Ω to 10 kΩ (stretch, model) | ±2% | +0.005% | ss_cold |
 
-The drawn preamplifier has a configuration of its own, lia_preamp (kind analog), run by
-`signoff run signoff/lia_preamp.toml`. Its layout has no DRC violation, matches its schematic in
-LVS, and its row is judged on the extracted netlist.
+The drawn blocks have configurations of their own (section 5), and the preamplifier's row is
+given here too.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Preamplifier input noise at 10 kHz, loaded by the high-pass coupling, extracted | at most 30 nV/rtHz | 12.54 nV/rtHz | ss_hot |
 
-The project adds rows of its own, judged in the lia run.
+The project adds rows of its own, judged in the same lia run. Every start-up row is judged on
+the supply current, the preamplifier common mode, the tuning voltage, the coupled nodes within
+10 mV of vb, the settle pulse and out − vcm within 10 mV of its operating point.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| High-pass corner at the nominal vaj of 0.42 V | at most 2 kHz | 195 Hz (23 Hz at tt) | ss_hot |
-| out − vcm at DC, reference high and low, 30 samples | ±100 mV | −69.7 mV | tt |
-| Chain gain at code 000, 30 samples | 76 to 86 dB | 79.59 dB | tt |
-| Phase margin, degeneration tuning loop, codes 000 and 111 | at least 55° | 80.7° | ff_cold |
+| High-pass corner at the nominal vaj of 0.42 V | at most 2 kHz | 185 Hz | ss_hot |
+| out − vcm at DC, reference high and low, 30 samples | ±100 mV | +59.8 mV | tt |
+| Chain gain at code 000, 30 samples | 76 to 86 dB | 79.24 dB | tt |
+| Phase margin, degeneration tuning loop, codes 000 and 111 | at least 55° | 80.3° | ff_cold |
 | Coupled nodes less vb at the operating point | ±50 mV | −0.043 mV | ff_hot |
-| Averaged output, 35 µV at 10 kHz, 30 samples | ±5% | −0.044% | tt |
-| Start-up with ibias 1 ms after the supply | at most 200 µs | 41.5 µs | ff_hot |
-| Start-up after the supply is off for 190 µs | at most 200 µs | 37.6 µs | ff_hot |
-| Start-up with a 10 ms supply ramp | at most 200 µs | 600 µs, the run's end (unmet) | every corner |
+| Averaged output, 35 µV at 10 kHz, 30 samples | ±5% | −0.027% | tt |
+| Averaged output, 20 µV at 100 kHz, bw = 1, ss_cold and ss_hot | ±10% | −4.08% | ss_hot |
+| Start-up with ibias 1 ms after the supply | at most 200 µs | 55.0 µs | ss_hot |
+| Start-up after the supply is off for 190 µs | at most 200 µs | 38.7 µs | ff_hot |
+| Start-up with a 10 ms supply ramp | at most 200 µs | 583 to 600 µs (unmet) | every corner |
 | Transconductance per code against G(D) = 2·(8 − D)/(8·R_deg), worst code | ±5% | +1.93% | ss_hot |
-| Follower window, input shift from vb to either end (transconductor bench, extracted) | at least 100 mV | 176.9 mV | ss_hot |
+| Follower window, input shift from vb to either end | at least 100 mV | 176.9 mV | ss_hot |
 
-The vb_window figure comes from the transconductor bench with the drawn transconductor
-extracted, at the five corners. The crossings of the supply,
+The crossings of the supply,
 temperature and process ranges are run outside CI by `make -j4 crossings` and
 `make crossings-mismatch`, and their results are in the design notes (section 6). Unmet rows and
 parts not yet built are listed in signoff/pending, which CI prints.
@@ -176,22 +175,30 @@ Differential nets get mirrored tracks and trunks, and trunks are kept off the pl
 capacitors. The kit's MIM generator draws plates of at most 30 µm a side, so every larger
 capacitor is written in its schematic as the equal units that the layout draws.
 
-Each block has a configuration of kind analog that checks its layout and judges one row on the
-block alone, with the source and load that it meets in the chain. The results of their runs on
-this commit (`signoff run signoff/CELL.toml`) are given in the following table. DRC is clean in
-the KLayout deck and in Magic's full rules for every block.
+Each block has a configuration of kind analog that checks its layout and judges its rows on the
+block alone, with the source and load that it meets in the chain. The results of their runs in
+the clean-clone CI run of commit 3623e56 (`signoff run signoff/CELL.toml`) are given in the
+following table. DRC is clean in the KLayout deck and in Magic's full rules for every block.
 
 | Block | Size | Area | LVS | Wiring capacitance | Row on the extracted block | Worst |
 |---|---|---|---|---|---|---|
 | lia_preamp | 174.4 × 568.2 µm | 99,107 µm² | 64 devices, 17 ports | 5263 fF | preamp_noise_10k, at most 30 nV/rtHz | 12.54 nV/rtHz (ss_hot) |
-| lia_transconductor | 185.7 × 419.0 µm | 77,809 µm² | 111 devices, 17 ports | 3667 fF | gm_rectify_10k, ±5% | −0.063% (ss_hot) |
-| lia_tia | 156.4 × 110.4 µm | 17,269 µm² | 20 devices, 7 ports | 684 fF | tia_pm, at least 55° | 75.4° (ff_hot) |
+| lia_transconductor | 185.7 × 419.0 µm | 77,809 µm² | 111 devices, 17 ports | 3666 fF | gm_rectify_10k, ±5% | −0.063% (ss_hot) |
+| lia_tia | 156.4 × 110.4 µm | 17,269 µm² | 20 devices, 7 ports | 684 fF | tia_pm, at least 55° | 73.8° (ff_hot) |
 | lia_highpass | 124.5 × 178.2 µm | 22,174 µm² | 24 devices, 9 ports | 1435 fF | hp_inphase_5k, ±10% | −0.068% (ss_hot) |
 
-The drawn high-pass also keeps two rows of its own in its configuration, because its locked
-row fails only near a 2.4 kHz corner: the coupled nodes less vb at ss_hot and ff_hot
-(coupling_bias_hot, ±50 mV, worst −0.043 mV at ff_hot) and the corner at the nominal vaj
-(f_hp_nominal, at most 2 kHz, worst 186 Hz at ss_hot). Shorted dummies have all their terminals
+Three blocks keep rows of the project's own in their configurations, because their locked rows
+see only part of their risks.
+
+| Block | Row | Limit | Worst |
+|---|---|---|---|
+| lia_highpass | f_hp_nominal, corner at the nominal vaj | at most 700 Hz | 186 Hz (ss_hot) |
+| lia_highpass | coupling_difference, gm_p − gm_n at the operating point | ±0.4 mV | −5.3 nV (ff_cold) |
+| lia_tia | tia_droop_100k, transimpedance at 100 kHz against 1 kHz | at most 1% | 0.49% (ss_hot) |
+
+The tia is judged with the source that the drawn transconductor presents at iout, 6.2 MΩ beside
+0.194 pF, the largest over the five corners (bench iout_source of lia_transconductor), and its
+droop also with the smallest, 5.56 MΩ beside 0.183 pF. Shorted dummies have all their terminals
 on one net, and LVS drops them.
 
 ### 5.1 Preamplifier
@@ -227,7 +234,7 @@ The rows, from the bottom, are listed below.
 | flip | xpf1/2, xpo1/2 | ABBA |
 | mirrors | xm2a/b, xm3a/b in 12 units of 10/8 µm, two dummies | every device's centroid on the centre, sides A and B interleaved |
 | array | 16 degeneration units and the tuning replica xrr | xrr on the axis, side A to its left and side B mirrored to its right, each code group centred, a dummy at each end |
-| pair | follower inputs and the vb replica in 80/5 µm units | ABRRBA with a dummy at each end |
+| pair | follower inputs and the vb replica in 80/5 µm units | ABRRBA with a dummy at each end, tracks sa, inp, inn, sb |
 | sources | xpa, xpd, xpb and the bias copies | xpd on the axis, the copies mirrored in pairs |
 | res | source resistors in four series units each, loop resistors, xdb | source resistors ADBBDA twice between dummies |
 | tuning | tuning amplifier sinks, native pair, loads | native pair ABBA in its own ring |
