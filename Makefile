@@ -5,9 +5,9 @@
 CONFIG  ?= signoff/lia.toml
 CORNER  ?= tt
 PYTHON  ?= python3
-BENCHES := gain noise rectify rectify_range rectify_100k cmrr startup startup_cases power \
-           highpass transconductor stability_preamp stability_transconductor stability_tia \
-           stability_tuning preamp preamp_pair_noise tia bias
+BENCHES := gain noise rectify rectify_range rectify_100k cmrr startup startup_cases startup_dip \
+           startup_ripple power highpass transconductor stability_preamp stability_transconductor \
+           stability_tia stability_tuning preamp preamp_pair_noise tia bias supply_valid
 
 .PHONY: all test measure-tests signoff lock layout models model layout-picture $(BENCHES) crossings crossings-report crossings-mismatch clean
 
@@ -83,7 +83,7 @@ CROSSING_CONFIG  := crossings/lia_crossings.toml
 CROSSING_DIR     := build/crossings/runs
 CROSSING_CORNERS := ss_lowrc_cold ss_lowrc_hot ff_lowrc_lowvdd_hot ff_highrc_lowvdd_hot \
                     ff_highrc_cold sf_typical fs_typical
-CROSSING_BENCHES := gain highpass transconductor tia bias stability_preamp \
+CROSSING_BENCHES := gain highpass transconductor tia bias supply_valid stability_preamp \
                     stability_transconductor stability_tuning stability_tia startup
 CROSSING_RUNS    := $(foreach corner,$(CROSSING_CORNERS),$(addprefix crossing/$(corner)/,$(CROSSING_BENCHES)))
 

@@ -4,10 +4,11 @@
 .include include/chain.inc
 
 .control
-save inp inn incm out vcm vdd
+save inp inn incm out vcm vdd xdut.settle
 
 * output offset with the reference held high, then low
 op
+.include include/op_check.ctl
 let vsup = v(vdd)
 set vsupply = $&vsup
 let offset_mv = 1e3 * (v(out) - v(vcm))
@@ -15,6 +16,7 @@ echo "out_offset_mv = $&offset_mv"
 destroy all
 alter @vrefs[pulse] = [ 0 0 0 10n 10n 1 2 ]
 op
+.include include/op_check.ctl
 let offset_mv = 1e3 * (v(out) - v(vcm))
 echo "out_offset_mv = $&offset_mv"
 destroy all

@@ -4,8 +4,9 @@
 .include include/chain.inc
 
 .control
-save inp inn out vcm vdd xdut.gm_p xdut.gm_n xdut.vb xdut.pre_p xdut.pre_n xdut.fold_p xdut.fold_n
+save inp inn out vcm vdd xdut.gm_p xdut.gm_n xdut.vb xdut.pre_p xdut.pre_n xdut.fold_p xdut.fold_n xdut.settle
 op
+.include include/op_check.ctl
 let vcm_v = v(vcm)
 let vsup = v(vdd)
 set vsupply = $&vsup

@@ -4,8 +4,9 @@
 .include include/chain.inc
 
 .control
-save xdut.pre_p xdut.pre_n xdut.gm_p xdut.gm_n xdut.vb vaj
+save xdut.pre_p xdut.pre_n xdut.gm_p xdut.gm_n xdut.vb vaj vdd xdut.settle
 op
+.include include/op_check.ctl
 let vb_v = v(xdut.vb)
 let vaj_v = v(vaj)
 set vaj_nom = $&vaj_v

@@ -4,6 +4,11 @@
 .include include/chain.inc
 
 .control
+save all
+op
+.include include/op_check.ctl
+destroy all
+
 * inoise is referred to vexc, so it is scaled by the divider's ratio to the pins
 foreach freq 5k 10k
   ac lin 1 $freq $freq

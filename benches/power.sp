@@ -4,8 +4,9 @@
 .include include/chain.inc
 
 .control
-save vdd ibias vdd#branch
+save vdd ibias vdd#branch xdut.settle
 tran 0.25u 700u 0 0.25u
+.include include/op_check.ctl
 let p_supply = -v(vdd) * vdd#branch
 let p_bias = v(ibias) * 10u
 meas tran p_avg avg p_supply from=200u to=700u

@@ -11,6 +11,11 @@
 .include include/chain.inc
 
 .control
+save all
+op
+.include include/op_check.ctl
+destroy all
+
 * inoise is referred to vexc, so it is scaled by the divider's ratio to the pins
 ac lin 1 10k 10k
 let ratio = mag(v(inp) - v(inn))

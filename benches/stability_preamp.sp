@@ -4,9 +4,10 @@
 .include include/chain.inc
 
 .control
-save vdd xdut.pre_p xdut.pre_n xdut.fold_p xdut.fold_n
+save vdd xdut.pre_p xdut.pre_n xdut.fold_p xdut.fold_n xdut.settle
 + v.xdut.vprobe_cmp#branch v.xdut.vprobe_gm2p#branch v.xdut.vprobe_casp#branch
 op
+.include include/op_check.ctl
 let vddv = v(vdd)
 set vddval = $&vddv
 let cm_v = (v(xdut.pre_p) + v(xdut.pre_n)) / 2

@@ -4,8 +4,9 @@
 .include include/chain.inc
 
 .control
-save out xdut.tia_fb v.xdut.vprobe_tia#branch
+save out xdut.tia_fb v.xdut.vprobe_tia#branch vdd xdut.settle
 op
+.include include/op_check.ctl
 
 * only the probe drives the loop
 alter vexc acmag = 0

@@ -4,9 +4,10 @@
 .include include/chain.inc
 
 .control
-save vdd xdut.gm_xa xdut.gm_ga xdut.gm_xb xdut.gm_gb
+save vdd xdut.gm_xa xdut.gm_ga xdut.gm_xb xdut.gm_gb xdut.settle
 + v.xdut.vprobe_followera#branch v.xdut.vprobe_followerb#branch
 op
+.include include/op_check.ctl
 
 * only the probe drives the loop
 alter vexc acmag = 0

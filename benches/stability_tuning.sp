@@ -4,8 +4,9 @@
 .include include/chain.inc
 
 .control
-save vdd xdut.gm_vtune xdut.gm_oout v.xdut.vprobe_tuning#branch
+save vdd xdut.gm_vtune xdut.gm_oout v.xdut.vprobe_tuning#branch xdut.settle
 op
+.include include/op_check.ctl
 let vtune_v = v(xdut.gm_vtune)
 echo "vtune_v = $&vtune_v"
 

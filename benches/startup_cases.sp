@@ -7,6 +7,7 @@
 save vdd out vcm xdut.pre_p xdut.pre_n xdut.gm_p xdut.gm_n xdut.vb xdut.gm_vtune vdd#branch
 + xdut.settle xdut.xbias.tcap
 op
+.include include/op_check.ctl
 let vsup = v(vdd)
 set vsupply = $&vsup
 let outdc = v(out) - v(vcm)

@@ -4,8 +4,8 @@
 
 .subckt lia vdd vss inp inn ref gain2 gain1 gain0 bw vaj ibias out vcm
 
-xbias  vdd vss ibias ib_pre ib_gm ib_tia vcm settle                 lia_bias
-xpre   vdd vss inp inn pre_p pre_n vcm ib_pre bw
+xbias  vdd vss ibias ib_pre ib_gm ib_tia vcm cm_ref pre_p pre_n settle  lia_bias
+xpre   vdd vss inp inn pre_p pre_n cm_ref ib_pre bw
 +      cms_p cms_n g2_p g2_n fold_p fold_n bg_p bg_n                 lia_preamp
 xhp    vdd vss pre_p pre_n gm_p gm_n vb vaj settle                  lia_highpass
 xgm    vdd vss gm_p gm_n ref gain2 gain1 gain0 iout vb ib_gm
@@ -25,6 +25,7 @@ cw_settle  settle vss 20f
 cw_ib_pre  ib_pre vss 10f
 cw_ib_gm   ib_gm  vss 10f
 cw_ib_tia  ib_tia vss 10f
+cw_cm_ref  cm_ref vss 20f
 cw_cms_p   cms_p  vss 5f
 cw_cms_n   cms_n  vss 5f
 cw_g2_p    g2_p   vss 5f

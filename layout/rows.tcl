@@ -80,6 +80,7 @@ proc partner {net} {
 proc device_cell {model params} {
     set key "$model $params"
     if {[info exists ::cells($key)]} { return $::cells($key) }
+    if {$params eq "fixed"} { return [fixed_cell $model] }
     box 0um -2000um 0um -2000um
     magic::gencell sky130::$model scratch {*}$params
     set def [instance list celldef scratch]
@@ -283,6 +284,34 @@ proc mim_pins {row spec cell x0 y0 mirrored} {
                               [expr {$x0 + $p2 + 300}] [expr {$rise + 600}]]
 }
 
+# A fixed-layout device of the kit is instanced from the kit's own library,
+# whose file is read for the pins and never written back.
+proc fixed_cell {model} {
+    set key "$model fixed"
+    box 0um -2000um 0um -2000um
+    magic::gencell sky130::$model scratch
+    set def [instance list celldef scratch]
+    select cell scratch
+    delete
+    set ::cells($key) [read_cell [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_pr mag $def]]
+    dict set ::cells($key) def $def
+    return $::cells($key)
+}
+
+# The 3.4 um vertical PNP has metal1 on its emitter only. Its base ring gets a
+# contact at its top left corner, and its collector is the substrate under the
+# row's ring.
+proc pnp_pins {row spec cell x0 y0} {
+    lassign $spec name model emitter base
+    lassign [lindex [dict get $cell shapes] 0] x1 y1 x2 y2
+    add_pin $row $emitter [expr {$x0 + ($x1 + $x2) / 2}] [expr {$y0 + $y2 - 160}]
+    set x [expr {$x0 + 1300}]
+    set y [expr {$y0 + 5575}]
+    square mcon $x $y 170
+    square m1 $x $y $::stub_width
+    add_pin $row $base $x $y
+}
+
 # ----------------------------------------------------------------------------
 # Rows
 # ----------------------------------------------------------------------------
@@ -300,6 +329,9 @@ proc cell_params {spec} {
     }
     if {$kind eq "mim"} {
         return [list sky130_fd_pr__cap_mim_m3_1 [list w [lindex $spec 2] l [lindex $spec 3]]]
+    }
+    if {$kind eq "pnp"} {
+        return [list sky130_fd_pr__pnp_05v5_W3p40L3p40 fixed]
     }
     lassign $spec name model w l nf m
     return [list sky130_fd_pr__$model [list w $w l $l nf $nf m $m guard 0 topc 1 botc 0]]
@@ -377,6 +409,8 @@ proc row {name mode groups} {
         } elseif {$kind eq "mim"} {
             mim_pins $name $spec $cell $x0 $dy $mirrored
             set ury [expr {$ury + $::mim_tab_rise + 600}]
+        } elseif {$kind eq "pnp"} {
+            pnp_pins $name $spec $cell $x0 $dy
         } elseif {[lindex $spec 9] eq "small"} {
             small_mos_pins $name $spec $cell $x0 $dy $mirrored
         } else {

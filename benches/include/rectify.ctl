@@ -14,7 +14,7 @@
 * of the period there, and 200 points are needed. The deck includes edges.inc.
 
 .control
-save inp inn out vcm vdd
+save inp inn out vcm vdd xdut.settle
 op
 let vsup = v(vdd)
 set vsupply = $&vsup
@@ -52,6 +52,7 @@ foreach freq $freqs
   foreach amplitude $exc_peak 0
     alter @vexc[sin] = [ 0 $amplitude $freq ]
     tran $tmax $tstop 0 $tmax
+.include op_check.ctl
     let d = v(out) - v(vcm)
     set window_from = $tstart
 .include window_average.ctl

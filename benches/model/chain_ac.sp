@@ -3,8 +3,9 @@
 .include ../include/chain.inc
 
 .control
-save inp inn out vcm vdd xdut.pre_p xdut.pre_n xdut.vb
+save inp inn out vcm vdd xdut.pre_p xdut.pre_n xdut.vb xdut.settle
 op
+.include ../include/op_check.ctl
 let vsup = v(vdd)
 set vsupply = $&vsup
 let vdd_v = v(vdd)

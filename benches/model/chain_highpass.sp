@@ -3,8 +3,9 @@
 .include ../include/chain.inc
 
 .control
-save xdut.pre_p xdut.pre_n xdut.gm_p xdut.gm_n vaj
+save xdut.pre_p xdut.pre_n xdut.gm_p xdut.gm_n vaj vdd xdut.settle
 op
+.include ../include/op_check.ctl
 let vaj_v = v(vaj)
 set vaj_nominal = $&vaj_v
 destroy all
@@ -13,6 +14,8 @@ destroy all
 foreach step $vaj_steps
   let v_now = $vaj_nominal + $step
   alter vajs dc = $&v_now
+  op
+.include ../include/op_check.ctl
   ac dec 20 1m 100k
   let h = mag((v(xdut.gm_p) - v(xdut.gm_n)) / (v(xdut.pre_p) - v(xdut.pre_n)))
   let passband = h[length(h) - 1]

@@ -3,7 +3,10 @@
 .include ../include/chain.inc
 
 .control
-save inp inn xdut.pre_p xdut.pre_n
+save inp inn xdut.pre_p xdut.pre_n vdd xdut.settle
+op
+.include ../include/op_check.ctl
+destroy all
 ac dec 10 10 1meg
 let hpre = mag((v(xdut.pre_p) - v(xdut.pre_n)) / (v(inp) - v(inn)))
 

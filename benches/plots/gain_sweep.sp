@@ -7,8 +7,9 @@
 .include ../include/chain.inc
 
 .control
-save inp inn out vcm vdd
+save inp inn out vcm vdd xdut.settle
 op
+.include ../include/op_check.ctl
 let vsup = v(vdd)
 set vsupply = $&vsup
 destroy all

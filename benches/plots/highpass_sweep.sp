@@ -7,7 +7,7 @@
 .include ../include/chain.inc
 
 .control
-save xdut.pre_p xdut.pre_n xdut.gm_p xdut.gm_n xdut.vb
+save xdut.pre_p xdut.pre_n xdut.gm_p xdut.gm_n xdut.vb vdd xdut.settle
 let steps = 28
 let sweep_vaj = vector(steps)
 let sweep_f_hp = vector(steps)
@@ -20,6 +20,7 @@ while step < steps
   * Above about 0.65 V at tt ngspice finds no DC operating point and the
   * coupled nodes start far from vb, so their offset goes to the file too.
   op
+.include ../include/op_check.ctl
   let offset_now = 1e3 * (v(xdut.gm_p) - v(xdut.vb))
   set offset_now = $&offset_now
   destroy all

@@ -7,6 +7,11 @@
 .include ../include/chain.inc
 
 .control
+save all
+op
+.include ../include/op_check.ctl
+destroy all
+
 * inoise is referred to vexc, so it is scaled by the divider's ratio to the
 * pins at every point. Both sweeps use the same points.
 ac dec 10 10 1meg

@@ -1,0 +1,12 @@
+* ============================================================================
+* lia_bias.spice  Ideal bias that holds settle high, for tests
+* ============================================================================
+.subckt lia_bias vdd vss ibias ib_preamp ib_gm ib_tia vcm cmref senp senn settle
+evcm  vcm vss vdd vss 0.5
+bcm   cmref vss v = min(0.8, 0.5 * v(vdd, vss))
+rib   ibias vss 60k
+rpre  ib_preamp vss 100k
+rgm   ib_gm vss 100k
+rtia  ib_tia vss 100k
+eset  settle vss vdd vss 1
+.ends lia_bias
