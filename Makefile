@@ -87,12 +87,16 @@ CROSSING_BENCHES := gain highpass transconductor tia bias supply_valid stability
                     stability_transconductor stability_tuning stability_tia startup
 CROSSING_RUNS    := $(foreach corner,$(CROSSING_CORNERS),$(addprefix crossing/$(corner)/,$(CROSSING_BENCHES)))
 
-.PHONY: $(CROSSING_RUNS)
+# The chain's operating point at every static setting and vaj step of the
+# chain decks, at the five corners and the seven crossings (make -j4 op-matrix)
+MATRIX_RUNS := $(addsuffix /op_matrix,$(addprefix crossing/,tt ss_cold ss_hot ff_cold ff_hot $(CROSSING_CORNERS)))
+
+.PHONY: $(CROSSING_RUNS) $(MATRIX_RUNS) op-matrix op-matrix-report
 
 # A run records its exit status and output, so that every run finishes. The
 # report prints what signoff printed of each run, and fails on a run that
 # exited non-zero or printed no figures.
-$(CROSSING_RUNS): crossing/%:
+$(CROSSING_RUNS) $(MATRIX_RUNS): crossing/%:
 	@mkdir -p $(CROSSING_DIR)/$(*D)
 	@rm -rf $(CROSSING_DIR)/$* $(CROSSING_DIR)/$*.log $(CROSSING_DIR)/$*.rc
 	@echo "signoff sim $(CROSSING_CONFIG) $(*F) --corner $(*D) --out $(CROSSING_DIR)/$*"
@@ -102,8 +106,13 @@ $(CROSSING_RUNS): crossing/%:
 crossings: $(CROSSING_RUNS)
 	@$(MAKE) --no-print-directory crossings-report
 
+op-matrix: $(MATRIX_RUNS)
+	@$(MAKE) --no-print-directory crossings-report REPORT_RUNS="$(MATRIX_RUNS)"
+
+REPORT_RUNS = $(CROSSING_RUNS)
+
 crossings-report:
-	@status=0; for run in $(CROSSING_RUNS:crossing/%=%); do \
+	@status=0; for run in $(REPORT_RUNS:crossing/%=%); do \
 	  corner=$${run%/*}; bench=$${run#*/}; \
 	  log=$(CROSSING_DIR)/$$run.log; rc=$$(cat $(CROSSING_DIR)/$$run.rc 2>/dev/null); \
 	  grep -E "^$$bench $$corner: |^row " $$log; \

@@ -185,9 +185,9 @@ XMN13  cmokb cmok  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15
 * ----------------------------------------------------------------------------
 * Pulse limit
 * ----------------------------------------------------------------------------
-* A second timer runs from the supply detector alone. Once it is over, the
-* sense can no longer hold the settle timer discharged, so settle falls
-* whatever the sense reads and the DC operating point has settle low.
+* A second timer runs from the supply detector alone, and settle falls once
+* either timer is over. The sense can then no longer hold the pulse, so the DC
+* operating point has settle low whatever the sense reads.
 XMPL1  lc1   tref  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ six in series, about a tenth of XMP5's current
 XMPL2  lc2   tref  lc1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ series unit
 XMPL3  lc3   tref  lc2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ series unit
@@ -195,11 +195,8 @@ XMPL4  lc4   tref  lc3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 p
 XMPL5  lc5   tref  lc4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ series unit
 XMPL6  tlim  tref  lc5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ series unit
 XMNDL  tlim  pokb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ discharges the limit while the supply is low
-XMPKL  tlim  lrun  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ keeper, weaker than the discharge switch
 XCL1   tlim  vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25     $ half of the 2.5 pF limit capacitor
 XCL2   tlim  vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25     $ unit
-XMP14  lrun  tlim  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long, limits crowbar current on the slow edge
-XMN14  lrun  tlim  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long, limits crowbar current on the slow edge
 
 * ----------------------------------------------------------------------------
 * Settle timer
@@ -211,17 +208,18 @@ XMN14  lrun  tlim  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd
 * which a weak node that the detector's hysteresis could flip did at ff_cold.
 XMP5   tcap  tref  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ about 1:110 down, charges the timer
 XMND   tcap  pokb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ discharges the timer while the supply is low
-XMNC   tcap  cmokb nc  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ discharges the timer while the common mode is low
-XMNE   nc    lrun  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ lets the sense act until the limit is over
+XMNC   tcap  cmokb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ discharges the timer while the common mode is low
 XMPK   tcap  t1    vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ keeper, weaker than either discharge path
 XCT1   tcap  vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25     $ quarter of the 5 pF timing capacitor
 XCT2   tcap  vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25     $ unit
 XCT3   tcap  vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25     $ unit
 XCT4   tcap  vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25     $ unit
 
-* inverter chain, settle high while tcap is low
-XMP6   t1 tcap vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long, limits crowbar current on the slow edge
-XMN6   t1 tcap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long, limits crowbar current on the slow edge
+* gate chain, settle high while tcap and tlim are both low
+XMP6   t0 tcap vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ NOR, long against crowbar current on the slow edges
+XMP14  t1 tlim t0  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ NOR, series with XMP6
+XMN6   t1 tcap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ NOR, long against crowbar current on the slow edges
+XMN14  t1 tlim vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ NOR, parallel to XMN6
 XMP7   t2 t1   vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sharpens the edge
 XMN7   t2 t1   vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ sharpens the edge
 XMP8   settle t2 vdd vdd sky130_fd_pr__pfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the high-pass switch gates

@@ -161,11 +161,10 @@ proc comparators {} {
         {xmn10    nfet_01v8 0.42 2    1 1  pokb       dout   vss   small}
         {xmnd     nfet_01v8 0.42 0.5  1 1  tcap       pokb   vss   small}
         {xmndl    nfet_01v8 0.42 0.5  1 1  tlim       pokb   vss   small}
-        {xmnc     nfet_01v8 0.42 0.5  1 1  tcap       cmokb  nc    small}
-        {xmne     nfet_01v8 0.42 0.5  1 1  nc         lrun   vss   small}
+        {xmnc     nfet_01v8 0.42 0.5  1 1  tcap       cmokb  vss   small}
         {xmn12    nfet_01v8 0.42 2    1 1  cmok       sdet   vss   small}
         {xmn13    nfet_01v8 0.5  0.15 1 1  cmokb      cmok   vss   small}
-        {xmn14    nfet_01v8 0.42 2    1 1  lrun       tlim   vss   small}
+        {xmn14    nfet_01v8 0.42 2    1 1  t1         tlim   vss   small}
         {xmn6     nfet_01v8 0.42 2    1 1  t1         tcap   vss   small}
         {xmn7     nfet_01v8 0.5  0.15 1 1  t2         t1     vss   small}
         {xmn8     nfet_01v8 1    0.15 1 1  settle     t2     vss   small}
@@ -189,10 +188,9 @@ proc pmos {} {
         {xmp10    pfet_01v8 0.42 2    1 1  pokb       dout   vdd   small}
         {xmp12    pfet_01v8 0.42 2    1 1  cmok       sdet   vdd   small}
         {xmp13    pfet_01v8 1    0.15 1 1  cmokb      cmok   vdd   small}
-        {xmpkl    pfet_01v8 0.42 4    1 1  tlim       lrun   vdd   small}
-        {xmp14    pfet_01v8 0.42 2    1 1  lrun       tlim   vdd   small}
+        {xmp14    pfet_01v8 0.42 2    1 1  t1         tlim   t0    small}
         {xmpk     pfet_01v8 0.42 4    1 1  tcap       t1     vdd   small}
-        {xmp6     pfet_01v8 0.42 2    1 1  t1         tcap   vdd   small}
+        {xmp6     pfet_01v8 0.42 2    1 1  t0         tcap   vdd   small}
         {xmp7     pfet_01v8 1    0.15 1 1  t2         t1     vdd   small}
         {xmp8     pfet_01v8 2    0.15 1 1  settle     t2     vdd   small}
     }]]

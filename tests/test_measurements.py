@@ -123,8 +123,8 @@ def test_startup_subtracts_the_output_offset_of_the_operating_point(run_deck):
         "startup", {"lia_highpass": "tests/cases/fast_highpass/lia_highpass.spice",
                     "lia_tia": "tests/cases/offset_output/lia_tia.spice"})
     assert result.returncode == 0, result.stdout + result.stderr
-    assert figures["output_dc_mv"] == pytest.approx([30], abs=0.01)
-    assert figures["late_output_us"][0] == 0
+    assert figures["output_dc_mv"] == pytest.approx([30, 30], abs=0.01)
+    assert figures["late_output_us"] == [0, 0]
     assert figures["settle_us"][0] == pytest.approx(figures["late_highpass_us"][0])
 
 
@@ -195,3 +195,77 @@ def test_tia_loop_fails_on_missing_cell(run_deck):
     result, figures = run_deck(
         "tia_loop", {"lia_tia": "tests/cases/missing/lia_tia.spice"})
     assert result.returncode != 0 or "pm_deg" not in figures
+
+
+# The ideal preamplifier has one bandwidth, so the narrow-bandwidth ramp must
+# read exactly as the wide one.
+def test_startup_runs_both_bandwidths(run_deck):
+    result, figures = run_deck(
+        "startup", {"lia_highpass": "tests/cases/fast_highpass/lia_highpass.spice",
+                    "lia_tia": "tests/cases/late_output/lia_tia.spice"})
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["settle_us"] == pytest.approx([150], abs=0.5)
+    assert figures["settle_bw0_us"] == pytest.approx([150], abs=0.5)
+
+
+# The test detector closes at 1.55 V of rising supply and opens at 1.50 V of
+# falling supply, and with vcm driven from the bench its 1 MOhm pull-up at
+# 1.9 V is the block's only supply current.
+def test_supply_valid_known_answer(run_deck):
+    result, figures = run_deck(
+        "supply_valid", {"lia_bias": "tests/cases/supply_switch/lia_bias.spice"})
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["supply_valid_trip_v"] == pytest.approx([1.55], abs=0.002)
+    assert figures["supply_valid_fall_v"] == pytest.approx([1.50], abs=0.002)
+    assert figures["supply_valid_hysteresis_mv"] == pytest.approx([50], abs=2)
+    assert figures["supply_valid_current_ua"] == pytest.approx([1.9], rel=0.01)
+
+
+def test_supply_valid_fails_on_a_detector_that_never_trips(run_deck):
+    result, figures = run_deck(
+        "supply_valid", {"lia_bias": "tests/cases/stuck_detector/lia_bias.spice"})
+    assert result.returncode != 0 or "supply_valid_trip_v" not in figures
+
+
+def test_supply_valid_fails_without_a_detector(run_deck):
+    result, figures = run_deck("supply_valid")
+    assert result.returncode != 0 or "supply_valid_trip_v" not in figures
+
+
+# The test bias pulses settle once in every trough below 1.69 V, ten at each
+# frequency.
+def test_startup_ripple_counts_pulses(run_deck):
+    result, figures = run_deck(
+        "startup_ripple", {"lia_bias": "tests/cases/ripple_settle/lia_bias.spice"})
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["vdd_ripple_mv"] == pytest.approx([20, 20], abs=0.2)
+    assert figures["ripple_pulses"] == [20]
+
+
+def test_startup_ripple_quiet_bias_gives_no_pulse(run_deck):
+    result, figures = run_deck("startup_ripple")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["ripple_pulses"] == [0]
+
+
+# The test bias holds settle at vdd (1 - t/400 us), which falls through half
+# the supply at 200 us.
+def test_bias_startup_waits_for_the_settle_pulse(run_deck):
+    result, figures = run_deck(
+        "bias", {"lia_bias": "tests/cases/long_settle/lia_bias.spice"})
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["settle_us"] == pytest.approx([200], abs=0.5)
+    assert figures["startup_us"] == pytest.approx([200], abs=0.5)
+
+
+def test_bias_startup_picks_a_copy_that_moves_last(run_deck):
+    result, figures = run_deck(
+        "bias", {"lia_bias": "tests/cases/late_copy/lia_bias.spice"})
+    assert figures["settle_us"] == pytest.approx([150], abs=0.5)
+    assert figures["startup_us"] == [400]
+
+
+def test_bias_startup_needs_a_settle_pulse(run_deck):
+    result, figures = run_deck("bias")
+    assert figures["settle_us"] == [0]
+    assert figures["startup_us"] == [400]

@@ -8,7 +8,7 @@ import tomllib
 
 import pytest
 
-from conftest import CELLS, FIGURE, ROOT
+from conftest import FIGURE, ROOT, write_config
 
 DECKS = "tests/cases/no_operating_point"
 PROJECT_INIT = tomllib.loads((ROOT / "signoff" / "lia.toml").read_text())["spice"]["init"]
@@ -21,18 +21,7 @@ def run_small_deck(tmp_path, request):
     def run(deck, init):
         name = "test_" + re.sub(r"\W", "_", request.node.name)
         config = tmp_path / f"{name}.toml"
-        lines = [
-            'include = "signoff/lia.limits.toml"',
-            "[library]",
-            "cells = [" + ", ".join(f'"{cell}"' for cell in CELLS) + "]",
-            'schematic = "tests/cases/ideal/{cell}.spice"',
-            "[spice]",
-            "init = [" + ", ".join(f'"{line}"' for line in init) + "]",
-            "[[bench]]",
-            f'name = "{deck}"',
-            f'deck = "{DECKS}/{deck}.sp"',
-        ]
-        config.write_text("\n".join(lines) + "\n")
+        write_config(config, deck, {}, deck=f"{DECKS}/{deck}.sp", init=init)
         result = subprocess.run(
             ["signoff", "sim", str(config), deck, "--corner", "tt"],
             cwd=ROOT, capture_output=True, text=True, timeout=600,
@@ -80,3 +69,18 @@ def test_solvable_operating_point_is_kept(run_small_deck):
     result, log, figures = run_small_deck("divider_op", PROJECT_INIT)
     assert result.returncode == 0, result.stdout + result.stderr
     assert figures["node_v"] == pytest.approx([0.75], abs=1e-9)
+
+
+# A bias whose settle output follows the supply gives an operating point with
+# the coupling shorted, which every chain deck must refuse.
+@pytest.mark.parametrize("bench", ["gain", "noise"])
+def test_settle_high_at_the_operating_point_voids_the_run(run_deck, bench):
+    result, figures = run_deck(bench, {"lia_bias": "tests/cases/settle_high/lia_bias.spice"})
+    assert result.returncode != 0
+    assert "operating point holds the settle pulse high" in result.stdout
+
+
+def test_settle_low_at_the_operating_point_passes(run_deck):
+    result, figures = run_deck("gain")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "settle pulse high" not in result.stdout

@@ -1,0 +1,61 @@
+* op_matrix: chain operating point at every static setting and vaj step of the chain decks
+.param f_sig=10k exc_amp=0 ref_run=0 code=0 bw_on=1
+.include ../cells/lia.spice
+.include include/chain.inc
+
+.control
+save vdd vaj xdut.settle xdut.gm_p xdut.gm_n xdut.vb
+op
+.include include/op_check.ctl
+let vsup = v(vdd)
+set vsupply = $&vsup
+let vaj_v = v(vaj)
+set vaj_nominal = $&vaj_v
+set points = 0
+destroy all
+
+* codes 000 and 111, both bandwidths, reference held high and low
+foreach code 0 1
+  let level = $code * $vsupply
+  alter vg2 dc = $&level
+  alter vg1 dc = $&level
+  alter vg0 dc = $&level
+  foreach bw 0 1
+    let level = $bw * $vsupply
+    alter vbws dc = $&level
+    foreach ref 0 1
+      let level = $ref * $vsupply
+      alter @vrefs[pulse] = [ $&level $&level 0 10n 10n 1 2 ]
+      op
+.include include/op_check.ctl
+      let coupled_mv = 1e3 * (v(xdut.gm_p) - v(xdut.vb))
+      echo "point_code_bw_ref = $code$bw$ref"
+      echo "coupled_mv = $&coupled_mv"
+      let count = $points + 1
+      set points = $&count
+      destroy all
+    end
+  end
+end
+
+* the model bench's vaj steps at code 000, wide bandwidth, reference high
+alter vg2 dc = 0
+alter vg1 dc = 0
+alter vg0 dc = 0
+alter vbws dc = $vsupply
+alter @vrefs[pulse] = [ $vsupply $vsupply 0 10n 10n 1 2 ]
+foreach step 0.04 0.02 0 -0.02 -0.04 -0.06 -0.08
+  let v_now = $vaj_nominal + $step
+  alter vajs dc = $&v_now
+  op
+.include include/op_check.ctl
+  let coupled_mv = 1e3 * (v(xdut.gm_p) - v(xdut.vb))
+  echo "vaj_v = $&v_now"
+  echo "coupled_mv = $&coupled_mv"
+  let count = $points + 1
+  set points = $&count
+  destroy all
+end
+echo "operating_points = $points"
+.endc
+.end
