@@ -38,13 +38,15 @@ foreach code 0 1
   end
 end
 
-* the model bench's vaj steps at code 000, wide bandwidth, reference high
+* vaj over the model bench's steps and the highpass bench's sweep, which runs
+* down from the nominal vaj in 10 mV steps until the corner passes 500 Hz
+* (0.11 V at the lowest), at code 000, wide bandwidth, reference high
 alter vg2 dc = 0
 alter vg1 dc = 0
 alter vg0 dc = 0
 alter vbws dc = $vsupply
 alter @vrefs[pulse] = [ $vsupply $vsupply 0 10n 10n 1 2 ]
-foreach step 0.04 0.02 0 -0.02 -0.04 -0.06 -0.08
+foreach step 0.04 0.02 -0.01 -0.02 -0.03 -0.04 -0.05 -0.06 -0.07 -0.08 -0.09 -0.10 -0.11 -0.12 -0.13 -0.14 -0.15 -0.16 -0.17 -0.18 -0.19 -0.20 -0.21 -0.22 -0.23 -0.24 -0.25 -0.26 -0.27 -0.28 -0.29 -0.30 -0.31 -0.32
   let v_now = $vaj_nominal + $step
   alter vajs dc = $&v_now
   op

@@ -8,12 +8,12 @@
 * ----------------------------------------------------------------------------
 * Supply, bench current and loads
 * ----------------------------------------------------------------------------
-* The supply rises to 1.9 V in 2 ms and falls back in 2 ms. The bench current
-* is off from 2.1 to 2.3 ms at the top, and the vcm pin is driven from its own
-* source, so that the block's supply then carries the detector alone.
+* The supply rises to 1.9 V in 2 ms and falls back in 2 ms. The vcm pin is
+* driven from its own source, so that with the bench current off the block's
+* supply carries the detector alone.
 vdd    vdd  0 pwl(0 0 2m 1.9 2.4m 1.9 4.4m 0)
 vvcm   vcm  0 pwl(0 0 2m 1.9 2.4m 1.9 4.4m 0)
-iref   0 ibias pwl(0 0 1m 10u 2.1m 10u 2.11m 0 2.29m 0 2.3m 10u 4.4m 10u)
+iref   0 ibias pwl(0 0 1m 10u 4.4m 10u)
 rref   ibias 0 10meg
 vload  lsup 0 0.8
 xdut   vdd 0 ibias lsup lsup lsup vcm cmref sen sen settle lia_bias
@@ -33,10 +33,6 @@ let supply_valid_trip_v = v_rise
 let supply_valid_fall_v = v_fall
 let supply_valid_hysteresis_mv = 1e3 * (v_rise - v_fall)
 
-* at 1.9 V with the bench current off only the detector draws current
-meas tran idet find i(vdd) at=2.25m
-let supply_valid_current_ua = -1e6 * idet
-
 * the lowest supply from which the detector reads invalid up to the trip
 let wrong = (invalid lt 0) * (time lt t_rise) * (time lt 2m)
 let t_defined = vecmax(wrong * time)
@@ -46,7 +42,17 @@ let supply_valid_defined_v = v_defined
 echo "supply_valid_trip_v = $&supply_valid_trip_v"
 echo "supply_valid_fall_v = $&supply_valid_fall_v"
 echo "supply_valid_hysteresis_mv = $&supply_valid_hysteresis_mv"
-echo "supply_valid_current_ua = $&supply_valid_current_ua"
 echo "supply_valid_defined_v = $&supply_valid_defined_v"
+destroy all
+
+* The detector's own current is read at an operating point, because the
+* mirror's gate lines float up for hundreds of microseconds after the bench
+* current stops and a transient read there counts their decay.
+alter @vdd[pwl] = [ 0 1.9 1 1.9 ]
+alter @vvcm[pwl] = [ 0 1.9 1 1.9 ]
+alter @iref[pwl] = [ 0 0 1 0 ]
+op
+let supply_valid_current_ua = -1e6 * i(vdd)
+echo "supply_valid_current_ua = $&supply_valid_current_ua"
 .endc
 .end

@@ -16,9 +16,10 @@ so their figures come from the schematic of each block with estimated wire
 loads. The figures of sections 6, 7 and 8 have the preamplifier extracted
 and the other blocks as schematics. Those of section 9 have the
 preamplifier, the transconductor, the tia and the high-pass extracted, with
-the bias block as a schematic. Findings P6 and D14 stay open with the
-supply-valid start-up, and L2, L4, L5, P7, P8, P9 and P12 belong to the drawn
-macro and the dual-phase channel, which are not built yet. A bench named here is a deck under benches/,
+the bias block as a schematic. P6, F6 and D14 were closed later with every
+block extracted, the drawn bias included. L2, L4, L5, P7, P8, P9 and P12
+belong to the drawn macro and the dual-phase channel, which are not built
+yet. A bench named here is a deck under benches/,
 run by ``signoff sim signoff/lia.toml BENCH --corner CORNER`` or by
 ``signoff run signoff/lia.toml``.
 
@@ -301,10 +302,12 @@ review. Figures named here come from the runs given in the last column.
      - With a 10 ms supply ramp the output is not valid until over 0.6 ms
        after the ramp ends.
      - Risks start-up from a slow regulator
-     - A supply-valid detector with a timer restarted by it, after the
-       specification is built. Three attempts are recorded (design notes,
-       section 5.4).
-     - startup_cases (row startup_slow_ramp, pending)
+     - A supply-valid detector with a timer restarted by it, built with the
+       drawn bias (design notes, section 10). The ramp is met at ss_cold and
+       ss_hot and not at tt, ff_cold and ff_hot, because the bench current
+       keeps moving vb after the pulse. Attempts are recorded in design
+       notes, sections 5.4, 10.4 and 10.13.
+     - startup_cases (row startup_slow_ramp, unmet, pending)
 
 7 Landed-design review
 ======================
@@ -402,13 +405,16 @@ table below, numbered on from the plan's review.
        1.5 V at tt, 1.58 V at ss_cold), because its outputs step when it
        starts to regulate.
      - Blocks startup_slow_ramp and bias_startup
-     - Open. A level detector that discharges the timer, a preamplifier
-       common mode referred to a level that does not follow VDD, and a timer
-       started by a common-mode sense were built and met the start-up rows,
-       but put 4 of 30 mismatch samples into an operating point with the
-       settle switches closed, so they are not kept (design notes, sections
-       10.4 and 10.9). No slope hold is used.
-     - Row startup_slow_ramp, pending
+     - Closed. A supply detector that discharges the timer, a preamplifier
+       common mode referred to cmref, which does not follow VDD, a timer
+       started by a common-mode sense, and a limit that ends the pulse
+       whatever the sense reads (design notes, section 10). No slope hold is
+       used. The 10 ms ramp is met at ss_cold and ss_hot and stays unmet at
+       tt, ff_cold and ff_hot, with the coupled nodes 20 to 29 mV off vb
+       after four attempts (design notes, section 10.13).
+     - Rows bias_startup (lia_bias), startup, startup_bw0, startup_dip,
+       startup_ripple, startup_late_ibias, startup_power_cycle and the
+       supply_valid rows; startup_slow_ramp unmet, pending
    * - P7
      - Switching between single and dual mode moves gate charge onto the
        shared coupled nodes, a Q replica without bias pulls vb down by
@@ -442,7 +448,8 @@ table below, numbered on from the plan's review.
      - Minor
      - Closed. out − vcm is judged against its value at the operating
        point, not at the run's end (finding D16).
-     - Rows startup, startup_late_ibias, startup_power_cycle
+     - Rows startup, startup_bw0, startup_dip, startup_late_ibias,
+       startup_power_cycle
    * - P11
      - The high-pass's locked row hp_inphase_5k passes up to a 2.4 kHz
        corner, twelve times the worst today, so it hardly sees a fault of
@@ -497,11 +504,17 @@ runs in the last column.
        and the cause of its mismatch failure was inferred, not read from a
        failing sample.
      - Serious (blocks the slow-ramp row and the drawn bias)
-     - Open. The failing samples are to be read first, the pulse bounded
-       by a hard limit after the supply is valid, and the sense referred to
-       the common-mode loop's replica point.
-     - Not yet covered (rows startup_slow_ramp, lia_bias and startup_rows
-       pending)
+     - Closed. The four samples held the timer discharged through the
+       sense, with the common mode 25 mV under the tap to 2 mV over it, and
+       none fell back to a transient operating point. The spread is the
+       preamplifier's own (27.6 mV sigma). The sense is now a copy of the
+       loop's triode detector with its trip about 210 mV under cmref, a
+       second timer ends the pulse 190 to 390 µs after the supply is valid
+       whatever the sense reads, and every chain deck fails on an operating
+       point with settle high (design notes, sections 10.10 to 10.12).
+     - Rows gain_000_mismatch, cmrr, out_offset and rectify_35u_mismatch at
+       tt with the drawn bias; the start-up rows; tests/test_stuck_sense.py
+       and tests/test_operating_point.py; make op-matrix
    * - D15
      - The tia's droop at 100 kHz read 1.30% at ss_hot before the 4 µA
        tail, but no row held it, the only 100 kHz rectification row ran at
