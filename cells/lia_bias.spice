@@ -216,12 +216,17 @@ XCT3   tcap  vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25     $ unit
 XCT4   tcap  vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25     $ unit
 
 * gate chain, settle high while tcap and tlim are both low
-XMP6   t0 tcap vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ NOR, long against crowbar current on the slow edges
-XMP14  t1 tlim t0  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ NOR, series with XMP6
-XMN6   t1 tcap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ NOR, long against crowbar current on the slow edges
-XMN14  t1 tlim vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ NOR, parallel to XMN6
-XMP7   t2 t1   vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sharpens the edge
-XMN7   t2 t1   vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ sharpens the edge
+* The limit enters behind the first inverter, so that the keeper still sees
+* tcap alone. Gated from the limit, the keeper fought the sense's discharge
+* switch and the chain's operating point was lost at ff_cold.
+XMP6   t1 tcap vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long, limits crowbar current on the slow edge
+XMN6   t1 tcap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long, limits crowbar current on the slow edge
+XMP14  tl tlim vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long, limits crowbar current on the slow edge
+XMN14  tl tlim vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long, limits crowbar current on the slow edge
+XMP7   t2 t1   vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NAND, sharpens the edge
+XMP15  t2 tl   vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NAND, parallel to XMP7
+XMN7   t2 t1   n7  vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NAND, series half
+XMN15  n7 tl   vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NAND, series half
 XMP8   settle t2 vdd vdd sky130_fd_pr__pfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the high-pass switch gates
 XMN8   settle t2 vss vss sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the high-pass switch gates
 

@@ -410,7 +410,7 @@ table below, numbered on from the plan's review.
        started by a common-mode sense, and a limit that ends the pulse
        whatever the sense reads (design notes, section 10). No slope hold is
        used. The 10 ms ramp is met at ss_cold and ss_hot and stays unmet at
-       tt, ff_cold and ff_hot, with the coupled nodes 20 to 29 mV off vb
+       tt, ff_cold and ff_hot, with the coupled nodes about 20 mV (tt) and 29 mV (ff_hot) off vb
        after four attempts (design notes, section 10.13).
      - Rows bias_startup (lia_bias), startup, startup_bw0, startup_dip,
        startup_ripple, startup_late_ibias, startup_power_cycle and the

@@ -164,9 +164,10 @@ proc comparators {} {
         {xmnc     nfet_01v8 0.42 0.5  1 1  tcap       cmokb  vss   small}
         {xmn12    nfet_01v8 0.42 2    1 1  cmok       sdet   vss   small}
         {xmn13    nfet_01v8 0.5  0.15 1 1  cmokb      cmok   vss   small}
-        {xmn14    nfet_01v8 0.42 2    1 1  t1         tlim   vss   small}
+        {xmn14    nfet_01v8 0.42 2    1 1  tl         tlim   vss   small}
         {xmn6     nfet_01v8 0.42 2    1 1  t1         tcap   vss   small}
-        {xmn7     nfet_01v8 0.5  0.15 1 1  t2         t1     vss   small}
+        {xmn7     nfet_01v8 1    0.15 1 1  t2         t1     n7    small}
+        {xmn15    nfet_01v8 1    0.15 1 1  n7         tl     vss   small}
         {xmn8     nfet_01v8 1    0.15 1 1  settle     t2     vss   small}
     }]]
 }
@@ -188,10 +189,11 @@ proc pmos {} {
         {xmp10    pfet_01v8 0.42 2    1 1  pokb       dout   vdd   small}
         {xmp12    pfet_01v8 0.42 2    1 1  cmok       sdet   vdd   small}
         {xmp13    pfet_01v8 1    0.15 1 1  cmokb      cmok   vdd   small}
-        {xmp14    pfet_01v8 0.42 2    1 1  t1         tlim   t0    small}
+        {xmp14    pfet_01v8 0.42 2    1 1  tl         tlim   vdd   small}
         {xmpk     pfet_01v8 0.42 4    1 1  tcap       t1     vdd   small}
-        {xmp6     pfet_01v8 0.42 2    1 1  t0         tcap   vdd   small}
+        {xmp6     pfet_01v8 0.42 2    1 1  t1         tcap   vdd   small}
         {xmp7     pfet_01v8 1    0.15 1 1  t2         t1     vdd   small}
+        {xmp15    pfet_01v8 1    0.15 1 1  t2         tl     vdd   small}
         {xmp8     pfet_01v8 2    0.15 1 1  settle     t2     vdd   small}
     }]]
     row limit single [list [list vdd n {
