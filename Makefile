@@ -27,11 +27,25 @@ test: measure-tests signoff
 measure-tests: models
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, because lia's fault runs leave cores
+# idle; each one's output is printed whole once all have finished.
+SIGNOFF_LOGS := build/signoff-logs
+
 signoff: layout models
+	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
+	    echo $$? > $(SIGNOFF_LOGS)/$$name.rc ) & \
+	done; wait
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
+	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  cat $(SIGNOFF_LOGS)/$$name.log; \
+	  rc=$$(cat $(SIGNOFF_LOGS)/$$name.rc 2>/dev/null); \
+	  [ "$$rc" = 0 ] || { echo "== $$config exited $${rc:-without a status}"; status=1; }; \
 	done; exit $$status
 
 # ----------------------------------------------------------------------------

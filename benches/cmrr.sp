@@ -14,15 +14,18 @@ set vsupply = $&vsup
 let offset_mv = 1e3 * (v(out) - v(vcm))
 echo "out_offset_mv = $&offset_mv"
 destroy all
+
+* each operating point on a freshly parsed circuit, reference high by default
+reset
 alter @vrefs[pulse] = [ 0 0 0 10n 10n 1 2 ]
 op
 .include include/op_check.ctl
 let offset_mv = 1e3 * (v(out) - v(vcm))
 echo "out_offset_mv = $&offset_mv"
 destroy all
-alter @vrefs[pulse] = [ $vsupply $vsupply 0 10n 10n 1 2 ]
 
 * differential gain, referred to the pins
+reset
 ac lin 1 10k 10k
 let a_dm = mag((v(out) - v(vcm)) / (v(inp) - v(inn)))
 let gain_000_db = db(a_dm)
@@ -33,6 +36,7 @@ echo "gain_000_db = $&gain_000_db"
 destroy all
 
 * common-mode gain, both pins moved by the input bias
+reset
 alter vexc acmag = 0
 alter vincm acmag = 1
 ac lin 1 10k 10k

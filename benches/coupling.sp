@@ -32,7 +32,9 @@ let coupling_difference_mv = 1e3 * (v(xdut.gm_p) - v(xdut.gm_n))
 echo "coupling_difference_mv = $&coupling_difference_mv"
 destroy all
 
-* in-phase share of the coupled signal at 5 kHz
+* in-phase share of the coupled signal at 5 kHz, each operating point on a
+* freshly parsed circuit
+reset
 ac lin 1 5k 5k
 let h = (v(xdut.gm_p) - v(xdut.gm_n)) / (v(xdut.pre_p) - v(xdut.pre_n))
 let phase_5k_deg = 180/pi * cph(h)
@@ -44,6 +46,7 @@ echo "inphase_error_5k_pct = $&inphase_error_5k_pct"
 destroy all
 
 * corner where the coupling loses 3 dB against its 10 kHz transfer
+reset
 ac dec 20 1m 10k
 let h3 = db((v(xdut.gm_p) - v(xdut.gm_n)) / (v(xdut.pre_p) - v(xdut.pre_n)))
 let h3 = h3 - h3[length(h3) - 1]

@@ -22,7 +22,8 @@ echo "coupling_bias_mv = $&coupling_bias_mv"
 let coupling_bias_mv = 1e3 * (v(xdut.gm_n) - v(xdut.vb))
 echo "coupling_bias_mv = $&coupling_bias_mv"
 
-* code 000
+* code 000, each operating point on a freshly parsed circuit
+reset
 ac lin 1 10k 10k
 let h000 = (v(out) - v(vcm)) / (v(inp) - v(inn))
 let pin_uv = 40 * mag(v(inp) - v(inn))
@@ -34,6 +35,7 @@ echo "gain_000_db = $&gain_000_db"
 echo "phase_000_deg = $&phase_000_deg"
 
 * code 111
+reset
 alter vg2 dc = $vsupply
 alter vg1 dc = $vsupply
 alter vg0 dc = $vsupply

@@ -13,7 +13,9 @@ set vaj_nom = $&vaj_v
 echo "vb_v = $&vb_v"
 destroy all
 
-* corner where the coupling loses 3 dB against its 10 kHz transfer
+* corner where the coupling loses 3 dB against its 10 kHz transfer, each
+* operating point on a freshly parsed circuit
+reset
 ac dec 20 1m 10k
 let h = db((v(xdut.gm_p) - v(xdut.gm_n)) / (v(xdut.pre_p) - v(xdut.pre_n)))
 let hpass = h[length(h) - 1]
@@ -31,6 +33,7 @@ let v_prev = $vaj_nom
 while step < 60
   let step = step + 1
   let v_now = $vaj_nom - 0.01 * step
+  reset
   alter vajs dc = $&v_now
   ac dec 20 1m 10k
   let h = db((v(xdut.gm_p) - v(xdut.gm_n)) / (v(xdut.pre_p) - v(xdut.pre_n)))

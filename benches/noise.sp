@@ -10,12 +10,15 @@ op
 destroy all
 
 * inoise is referred to vexc, so it is scaled by the divider's ratio to the pins
+* each operating point on a freshly parsed circuit
 foreach freq 5k 10k
+  reset
   ac lin 1 $freq $freq
   let ratio = mag(v(inp) - v(inn))
   set ratio = $&ratio
   let pin_uv = 40 * ratio
   echo "pin_uv_per_40uv_$freq = $&pin_uv"
+  reset
   noise v(out, vcm) vexc lin 1 $freq $freq
   let vn = inoise_spectrum * $ratio * 1e9
   echo "vn_$freq = $&vn"

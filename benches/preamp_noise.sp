@@ -16,7 +16,9 @@ op
 .include include/op_check.ctl
 destroy all
 
-* inoise is referred to vexc, so it is scaled by the divider's ratio to the pins
+* inoise is referred to vexc, so it is scaled by the divider's ratio to the
+* pins; each operating point on a freshly parsed circuit
+reset
 ac lin 1 10k 10k
 let ratio = mag(v(inp) - v(inn))
 set ratio = $&ratio
@@ -26,6 +28,7 @@ echo "pin_uv_per_40uv = $&pin_uv"
 echo "preamp_gain_db = $&preamp_gain_db"
 destroy all
 
+reset
 noise v(xdut.pre_p, xdut.pre_n) vexc lin 1 10k 10k
 let vn_10k = inoise_spectrum * $ratio * 1e9
 echo "vn_10k = $&vn_10k"

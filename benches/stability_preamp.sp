@@ -15,15 +15,12 @@ let fold_v = (v(xdut.fold_p) + v(xdut.fold_n)) / 2
 echo "preamp_out_cm_v = $&cm_v"
 echo "preamp_fold_v = $&fold_v"
 
-* only the probes drive the loops
-alter vexc acmag = 0
-
 * Tian's loop gain, T = -1/(1 - 1/(2 (vxv ii - iv vxi) + vxv - ii)), with x
 * the positive node of vprobe and iprobe pulling current out of x. The
 * common-mode loop is driven on both sides in phase, the gm2 loop in
-* antiphase, and the regulated cascode on one side.
+* antiphase, and the regulated cascode on one side. Each run is solved on a
+* freshly parsed circuit, with only the probes driving the loops.
 foreach bwval 0 $vddval
-  alter vbws dc = $bwval
   if $bwval = 0
     set tag = bw0
   else
@@ -53,6 +50,9 @@ foreach bwval 0 $vddval
       set phase = 0
     end
 
+    reset
+    alter vexc acmag = 0
+    alter vbws dc = $bwval
     alter @v.xdut.vprobe_{$side}[acmag] = 1
     if $index < 3
       alter @v.xdut.vprobe_{$other}[acmag] = 1
@@ -62,20 +62,18 @@ foreach bwval 0 $vddval
     let vxv = v($node)
     let iv = i(v.xdut.vprobe_{$side})
     set vrun = $curplot
-    alter @v.xdut.vprobe_{$side}[acmag] = 0
+
+    reset
+    alter vexc acmag = 0
+    alter vbws dc = $bwval
     alter @i.xdut.iprobe_{$side}[acmag] = 1
     if $index < 3
-      alter @v.xdut.vprobe_{$other}[acmag] = 0
       alter @i.xdut.iprobe_{$other}[acmag] = 1
       alter @i.xdut.iprobe_{$other}[acphase] = $phase
     end
     ac dec 40 1k 1g
     let vxi = v($node)
     let ii = i(v.xdut.vprobe_{$side})
-    alter @i.xdut.iprobe_{$side}[acmag] = 0
-    if $index < 3
-      alter @i.xdut.iprobe_{$other}[acmag] = 0
-    end
 
     let t = -1 / (1 - 1 / (2 * ({$vrun}.vxv * ii - {$vrun}.iv * vxi) + {$vrun}.vxv - ii))
     let tmag = mag(t)

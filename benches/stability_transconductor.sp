@@ -9,31 +9,24 @@ save vdd xdut.gm_xa xdut.gm_ga xdut.gm_xb xdut.gm_gb xdut.settle
 op
 .include include/op_check.ctl
 
-* only the probe drives the loop
-alter vexc acmag = 0
 let vhigh = v(vdd)
 set vh = $&vhigh
 
 * probe runs: ac1 to ac4 at code 000, ac5 to ac8 at code 111, each as
-* follower A voltage, A current, B voltage, B current
+* follower A voltage, A current, B voltage, B current. Each run is solved on
+* a freshly parsed circuit, with only the probe driving the loop.
 foreach code 0 1
-  if $code = 1
-    alter vg2 dc = $vh
-    alter vg1 dc = $vh
-    alter vg0 dc = $vh
+  foreach probe v.xdut.vprobe_followera i.xdut.iprobe_followera v.xdut.vprobe_followerb i.xdut.iprobe_followerb
+    reset
+    alter vexc acmag = 0
+    if $code = 1
+      alter vg2 dc = $vh
+      alter vg1 dc = $vh
+      alter vg0 dc = $vh
+    end
+    alter @{$probe}[acmag] = 1
+    ac dec 40 100 1g
   end
-  alter @v.xdut.vprobe_followera[acmag] = 1
-  ac dec 40 100 1g
-  alter @v.xdut.vprobe_followera[acmag] = 0
-  alter @i.xdut.iprobe_followera[acmag] = 1
-  ac dec 40 100 1g
-  alter @i.xdut.iprobe_followera[acmag] = 0
-  alter @v.xdut.vprobe_followerb[acmag] = 1
-  ac dec 40 100 1g
-  alter @v.xdut.vprobe_followerb[acmag] = 0
-  alter @i.xdut.iprobe_followerb[acmag] = 1
-  ac dec 40 100 1g
-  alter @i.xdut.iprobe_followerb[acmag] = 0
 end
 
 * The probe runs from the driving node x to the gate node g and the current

@@ -10,25 +10,24 @@ op
 let vtune_v = v(xdut.gm_vtune)
 echo "vtune_v = $&vtune_v"
 
-* only the probe drives the loop
-alter vexc acmag = 0
 let vhigh = v(vdd)
 set vh = $&vhigh
 
 * ac1 and ac2 at code 000, ac3 and ac4 at code 111, each as voltage then
-* current injection
+* current injection, each solved on a freshly parsed circuit with only the
+* probe driving the loop
 foreach code 0 1
-  if $code = 1
-    alter vg2 dc = $vh
-    alter vg1 dc = $vh
-    alter vg0 dc = $vh
+  foreach probe v.xdut.vprobe_tuning i.xdut.iprobe_tuning
+    reset
+    alter vexc acmag = 0
+    if $code = 1
+      alter vg2 dc = $vh
+      alter vg1 dc = $vh
+      alter vg0 dc = $vh
+    end
+    alter @{$probe}[acmag] = 1
+    ac dec 40 1 100meg
   end
-  alter @v.xdut.vprobe_tuning[acmag] = 1
-  ac dec 40 1 100meg
-  alter @v.xdut.vprobe_tuning[acmag] = 0
-  alter @i.xdut.iprobe_tuning[acmag] = 1
-  ac dec 40 1 100meg
-  alter @i.xdut.iprobe_tuning[acmag] = 0
 end
 
 * The probe runs from the driving node oout to vtune and the current source

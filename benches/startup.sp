@@ -27,16 +27,16 @@ set settle_name = settle_us
 * the same ramp with the narrow preamplifier bandwidth
 .control
 destroy all
+reset
 alter vbws dc = 0
-alter @vdd[pwl] = [ 0 $vsupply 1 $vsupply ]
-alter @iib[pwl] = [ 0 10u 1 10u ]
-alter @vrefs[pulse] = [ $vsupply $vsupply 0 10n 10n 1 2 ]
 op
 .include include/op_check.ctl
 let outdc = v(out) - v(vcm)
 set out_dc = $&outdc
 destroy all
 
+save vdd out vcm xdut.pre_p xdut.pre_n xdut.gm_p xdut.gm_n xdut.vb xdut.gm_vtune vdd#branch
++ xdut.settle
 alter @vdd[pwl] = [ 0 0 20u $vsupply 1 $vsupply ]
 alter @iib[pwl] = [ 0 0 20u 10u 1 10u ]
 alter @vrefs[pulse] = [ 0 $vsupply 0 20u 10n 1 2 ]

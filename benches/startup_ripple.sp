@@ -9,7 +9,8 @@ set ripple_pulses = 0
 set ripple_short = 0
 
 * a 20 us ramp to 1.7 V, settled by 200 us, then ten periods of ripple at 40
-* points a period, one transient for each frequency
+* points a period, one transient for each frequency. The step is held to a
+* hundredth of the ripple period, 1 us at 10 kHz, 0.1 us at 100 kHz.
 foreach f_ripple 10k 100k
   let period = 1 / $f_ripple
   set supply = ( 0 0 20u 1.7 200u 1.7 )
@@ -26,7 +27,8 @@ foreach f_ripple 10k 100k
   alter @vdd[pwl] = [ $supply ]
   alter @iib[pwl] = [ 0 0 20u 10u 1 10u ]
   alter @vrefs[pulse] = [ 0 1.7 0 20u 10n 1 2 ]
-  tran 0.1u $&t_stop 0 0.1u uic
+  let t_step = period / 100
+  tran $&t_step $&t_stop 0 $&t_step uic
 
   * the last period must still carry the full ripple
   let t_last = t_end - period

@@ -19,11 +19,14 @@ echo "vb_v = $&vb_v"
 echo "preamp_dm_v = $&preamp_dm_v"
 echo "preamp_cm_v = $&preamp_cm_v"
 
-* preamplifier, bw = 0 then bw = 1
+* preamplifier, bw = 0 then bw = 1, each operating point on a freshly
+* parsed circuit
+reset
 ac dec 10 10 100meg
 let h = (v(xdut.pre_p) - v(xdut.pre_n)) / (v(inp) - v(inn))
 wrdata preamp_bw0.dat h
 destroy all
+reset
 alter vbws dc = $vsupply
 ac dec 10 10 100meg
 let h = (v(xdut.pre_p) - v(xdut.pre_n)) / (v(inp) - v(inn))
@@ -31,9 +34,11 @@ wrdata preamp_bw1.dat h
 destroy all
 
 * chain at 10 kHz, codes 000 and 111
+reset
 ac lin 1 10k 10k
 let chain_gain_000_db = db((v(out) - v(vcm)) / (v(inp) - v(inn)))
 echo "chain_gain_000_db = $&chain_gain_000_db"
+reset
 alter vg2 dc = $vsupply
 alter vg1 dc = $vsupply
 alter vg0 dc = $vsupply

@@ -10,12 +10,16 @@ let vaj_v = v(vaj)
 set vaj_nominal = $&vaj_v
 destroy all
 
-* vaj_steps is set ahead of this block
+* vaj_steps is set ahead of this block; each operating point on a freshly
+* parsed circuit
 foreach step $vaj_steps
   let v_now = $vaj_nominal + $step
+  reset
   alter vajs dc = $&v_now
   op
 .include ../include/op_check.ctl
+  reset
+  alter vajs dc = $&v_now
   ac dec 20 1m 100k
   let h = mag((v(xdut.gm_p) - v(xdut.gm_n)) / (v(xdut.pre_p) - v(xdut.pre_n)))
   let passband = h[length(h) - 1]
