@@ -35,7 +35,9 @@ foreach freq $freqs
   set tmax = $&tmax
   destroy all
 
-  * A at the test frequency, reference held high
+  * A at the test frequency, reference held high, each operating point on a
+  * freshly parsed circuit
+  reset
   alter @vrefs[pulse] = [ $vsupply $vsupply 0 10n 10n $pw $period ]
   alter @vexc[sin] = [ 0 $exc_peak $freq ]
   ac lin 1 $freq $freq
@@ -46,10 +48,12 @@ foreach freq $freqs
   destroy all
 
   * reference running, high while the input rises, with the signal and without
-  alter @vrefs[pulse] = [ 0 $vsupply 0 10n 10n $pw $period ]
-  alter @vedges[pulse] = [ 0 1 10n 10n 10n $pw $period ]
   set window_missed = 0
   foreach amplitude $exc_peak 0
+    reset
+    save inp inn out vcm vdd xdut.settle
+    alter @vrefs[pulse] = [ 0 $vsupply 0 10n 10n $pw $period ]
+    alter @vedges[pulse] = [ 0 1 10n 10n 10n $pw $period ]
     alter @vexc[sin] = [ 0 $amplitude $freq ]
     tran $tmax $tstop 0 $tmax
 .include op_check.ctl
