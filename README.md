@@ -35,41 +35,41 @@ the last runs of both configurations and the plots of `make plots`.
 The tables give the worst figure over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot)
 and, where a row says so, over 30 fixed-seed mismatch samples at tt. Every figure but the three
 marked model comes from transistors, simulated in ngspice by `signoff run signoff/lia.toml`
-(configuration lia, kind models) in the clean-clone CI run of commit 3623e56. In that run the
-preamplifier, the high-pass coupling, the transconductor and the tia were simulated from their
-extracted layouts (capacitance only, section 5), and the bias block, which is not drawn yet,
-from its schematic, with the top cell's estimated wire loads between the blocks. signoff's own
-table therefore marks these rows "on the schematic", and its run notes name lia_bias as the
-block simulated from its SPICE netlist. Every bench runs with gmin at 1e-15 S (design notes,
-section 2.4), and none may fall back to a transient operating point (design notes, section
-5.10).
+(configuration lia, kind models) in the clean-clone CI run of commit 61a3bbe, which exited 0 in
+969 s. In that run every block (the bias block, the preamplifier, the high-pass coupling, the
+transconductor and the tia) was simulated from its extracted layout (capacitance only,
+section 5), with the top cell's estimated wire loads between the blocks. Every bench runs with
+gmin and a node shunt of 1e-15 S (design notes, sections 2.4 and 10.15), every operating point
+after the first in a deck is solved on a freshly parsed circuit (section 10.16), and none may
+fall back to a transient operating point (section 5.10).
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Chain gain at 10 kHz, code 000 | 76 to 86 dB | 78.81 dB (80.34 dB at ss_cold) | ff_hot |
+| Chain gain at 10 kHz, code 000 | 76 to 86 dB | 78.90 dB (80.25 dB at ss_cold) | ff_hot |
 | Code 000 gain less code 111 gain | 14 to 22 dB | 17.19 dB | ss_hot |
-| Input-referred noise at 10 kHz | at most 30 nV/rtHz | 12.55 nV/rtHz | ss_hot |
-| Input-referred noise at 5 kHz (stretch) | at most 15 nV/rtHz | 13.13 nV/rtHz | tt |
-| Averaged output, 20 µV at 10 kHz, against 2·A·Vin/π | ±5% | +0.016% | ss_cold |
-| Averaged output at 5 kHz and 100 kHz, bw = 1 | ±10% | −2.72% (100 kHz) | tt |
-| Chain CMRR at 10 kHz, 30 samples | at least 60 dB | 89.3 dB | tt |
-| Phase margin, preamplifier common-mode loop | at least 55° | 77.6° | ss_cold |
-| Phase margin, preamplifier gm2 loop | at least 55° | 85.2° | ff_cold |
-| Phase margin, regulated cascodes | at least 55° | 83.1° | ss_hot |
-| Phase margin, follower loops | at least 55° | 64.2° | ss_cold |
+| Input-referred noise at 10 kHz | at most 30 nV/rtHz | 12.60 nV/rtHz | ff_hot |
+| Input-referred noise at 5 kHz (stretch) | at most 15 nV/rtHz | 13.12 nV/rtHz | tt |
+| Averaged output, 20 µV at 10 kHz, against 2·A·Vin/π | ±5% | −0.020% | ff_hot |
+| Averaged output at 5 kHz and 100 kHz, bw = 1 | ±10% | −2.97% (100 kHz) | tt |
+| Chain CMRR at 10 kHz, 30 samples | at least 60 dB | 92.3 dB | tt |
+| Phase margin, preamplifier common-mode loop | at least 55° | 83.3° | ff_hot |
+| Phase margin, preamplifier gm2 loop | at least 55° | 82.4° | ff_cold |
+| Phase margin, regulated cascodes | at least 55° | 82.9° | ss_hot |
+| Phase margin, follower loops | at least 55° | 63.9° | ss_cold |
 | Phase margin, transimpedance loop | at least 55° | 75.4° | ff_hot |
-| Start-up, 20 µs supply ramp | at most 200 µs | 59.1 µs | ss_hot |
-| Supply power, reference running, typical | at most 1900 µW | 744 µW | tt |
-| Model code-000 gain less transistor chain gain (model) | ±1 dB | +0.15 dB | ss_hot |
-| Reserve, 200 nV beside a 20 µV tone at 13 kHz, after 0.5 s (model) | ±10% | −0.17% | ff_hot |
-| Sensor recovered from 100 Ω to 10 kΩ (stretch, model) | ±2% | +0.005% | ss_cold |
+| Start-up, 20 µs supply ramp | at most 200 µs | 101.3 µs | ss_hot |
+| Supply power, reference running, typical | at most 1900 µW | 754 µW | tt |
+| Model code-000 gain less transistor chain gain (model) | ±1 dB | +0.31 dB | ss_hot |
+| Reserve, 200 nV beside a 20 µV tone at 13 kHz, after 0.5 s (model) | ±10% | −0.16% | ff_hot |
+| Sensor recovered from 100 Ω to 10 kΩ (stretch, model) | ±2% | +0.004% | ss_cold |
 
-The drawn blocks have configurations of their own (section 5), and the preamplifier's row is
-given here too.
+The drawn blocks have configurations of their own (section 5), and the preamplifier's and the
+bias block's rows are given here too.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Preamplifier input noise at 10 kHz, loaded by the high-pass coupling, extracted | at most 30 nV/rtHz | 12.54 nV/rtHz | ss_hot |
+| Preamplifier input noise at 10 kHz, loaded by the high-pass coupling, extracted | at most 30 nV/rtHz | 12.59 nV/rtHz | ff_hot |
+| Settle pulse over and every copy settled, 200 µs after a 20 µs ramp, bias extracted | at most 200 µs | 101.2 µs | ss_hot |
 
 The project adds rows of its own, judged in the same lia run. Every start-up row is judged on
 the supply current, the preamplifier common mode, the tuning voltage, the coupled nodes within
@@ -78,15 +78,23 @@ the supply current, the preamplifier common mode, the tuning voltage, the couple
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | High-pass corner at the nominal vaj of 0.42 V | at most 2 kHz | 185 Hz | ss_hot |
-| out − vcm at DC, reference high and low, 30 samples | ±100 mV | +59.8 mV | tt |
-| Chain gain at code 000, 30 samples | 76 to 86 dB | 79.24 dB | tt |
+| out − vcm at DC, reference high and low, 30 samples | ±100 mV | +85.8 mV | tt |
+| Chain gain at code 000, 30 samples | 76 to 86 dB | 79.16 dB | tt |
 | Phase margin, degeneration tuning loop, codes 000 and 111 | at least 55° | 80.3° | ff_cold |
-| Coupled nodes less vb at the operating point | ±50 mV | −0.043 mV | ff_hot |
-| Averaged output, 35 µV at 10 kHz, 30 samples | ±5% | −0.027% | tt |
-| Averaged output, 20 µV at 100 kHz, bw = 1, ss_cold and ss_hot | ±10% | −4.08% | ss_hot |
-| Start-up with ibias 1 ms after the supply | at most 200 µs | 55.0 µs | ss_hot |
-| Start-up after the supply is off for 190 µs | at most 200 µs | 38.7 µs | ff_hot |
-| Start-up with a 10 ms supply ramp | at most 200 µs | 583 to 600 µs (unmet) | every corner |
+| Coupled nodes less vb at the operating point | ±50 mV | −0.16 mV | ff_cold |
+| Averaged output, 35 µV at 10 kHz, 30 samples | ±5% | −0.045% | tt |
+| Averaged output, 20 µV at 100 kHz, bw = 1, ss_cold and ss_hot | ±10% | −4.37% | ss_hot |
+| Start-up with ibias 1 ms after the supply | at most 200 µs | 90.2 µs | ss_hot |
+| Start-up after the supply is off for 190 µs | at most 200 µs | 100.9 µs | ss_hot |
+| Start-up after a dip to 1.2 V for 20 µs | at most 200 µs | 82.1 µs | ss_hot |
+| Start-up, 20 µs ramp with bw = 0 | at most 200 µs | 101.2 µs | ss_hot |
+| Settle pulses during 20 mV of supply ripple at 10 and 100 kHz on 1.7 V | 0 | 0 | every corner |
+| Supply detector's rising trip, supply ramped by the bench | 1.45 to 1.65 V | 1.590 to 1.607 V | ss_hot |
+| Supply detector's falling trip | 1.35 to 1.62 V | 1.535 to 1.553 V | ss_hot |
+| Supply detector's hysteresis | 30 to 100 mV | 51.6 mV | ff_hot |
+| Supply detector's own current at 1.9 V | at most 5 µA | 3.32 µA | ff_hot |
+| Supply detector's rising trip, 30 samples | 1.45 to 1.65 V | 1.635 V | tt |
+| Start-up with a 10 ms supply ramp | at most 200 µs | 600 µs, the run's end (unmet) | tt, ff_cold, ff_hot |
 | Transconductance per code against G(D) = 2·(8 − D)/(8·R_deg), worst code | ±5% | +1.93% | ss_hot |
 | Follower window, input shift from vb to either end | at least 100 mV | 176.9 mV | ss_hot |
 
@@ -178,15 +186,16 @@ capacitor is written in its schematic as the equal units that the layout draws.
 
 Each block has a configuration of kind analog that checks its layout and judges its rows on the
 block alone, with the source and load that it meets in the chain. The results of their runs in
-the clean-clone CI run of commit 3623e56 (`signoff run signoff/CELL.toml`) are given in the
+the clean-clone CI run of commit 61a3bbe (`signoff run signoff/CELL.toml`) are given in the
 following table. DRC is clean in the KLayout deck and in Magic's full rules for every block.
 
 | Block | Size | Area | LVS | Wiring capacitance | Row on the extracted block | Worst |
 |---|---|---|---|---|---|---|
-| lia_preamp | 174.4 × 568.2 µm | 99,107 µm² | 64 devices, 17 ports | 5263 fF | preamp_noise_10k, at most 30 nV/rtHz | 12.54 nV/rtHz (ss_hot) |
-| lia_transconductor | 185.7 × 419.0 µm | 77,809 µm² | 111 devices, 17 ports | 3666 fF | gm_rectify_10k, ±5% | −0.063% (ss_hot) |
+| lia_preamp | 174.4 × 568.2 µm | 99,107 µm² | 64 devices, 17 ports | 5263 fF | preamp_noise_10k, at most 30 nV/rtHz | 12.59 nV/rtHz (ff_hot) |
+| lia_transconductor | 185.7 × 419.0 µm | 77,809 µm² | 111 devices, 17 ports | 3666 fF | gm_rectify_10k, ±5% | −0.068% (ss_hot) |
 | lia_tia | 156.4 × 110.4 µm | 17,269 µm² | 20 devices, 7 ports | 684 fF | tia_pm, at least 55° | 73.8° (ff_hot) |
 | lia_highpass | 124.5 × 178.2 µm | 22,174 µm² | 24 devices, 9 ports | 1435 fF | hp_inphase_5k, ±10% | −0.068% (ss_hot) |
+| lia_bias | 150.1 × 615.7 µm | 92,433 µm² | 160 devices, 11 ports | 2400 fF | bias_startup, at most 200 µs | 101.2 µs (ss_hot) |
 
 Three blocks keep rows of the project's own in their configurations, because their locked rows
 see only part of their risks.
