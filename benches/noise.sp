@@ -9,8 +9,8 @@ op
 .include include/op_check.ctl
 destroy all
 
-* inoise is referred to vexc, so it is scaled by the divider's ratio to the pins
-* each operating point on a freshly parsed circuit
+* inoise is referred to vexc, so it is scaled by the divider's ratio to the
+* pins. Each operating point is solved on a freshly parsed circuit.
 foreach freq 5k 10k
   reset
   ac lin 1 $freq $freq
