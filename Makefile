@@ -179,20 +179,21 @@ $(PLOT_RUNS): plot/%: layout
 	signoff sim $(PLOT_CONFIG) $(*D) --corner $(*F) --out $(PLOT_DIR)/$(*D)_$(*F)
 
 plots: $(PLOT_RUNS)
-	$(PYTHON) scripts/plots.py --runs $(PLOT_DIR) --linearity $(LINEARITY) --output doc \
-	  --highpass-corners tt ss_hot ff_cold
+	$(PYTHON) scripts/plots.py --config $(PLOT_CONFIG) --runs $(PLOT_DIR) \
+	  --linearity $(LINEARITY) --output doc --highpass-corners tt ss_hot ff_cold
 
 # ----------------------------------------------------------------------------
 # Datasheet from the last sign-off runs and the plot runs
 # ----------------------------------------------------------------------------
+# one run of its own configuration for each block that the chain draws
 CHAIN_RUN   ?= build/signoff/lia
-PREAMP_RUN  ?= build/signoff/lia_preamp
+BLOCK_RUNS  ?= $(addprefix build/signoff/,lia_bias lia_preamp lia_highpass lia_transconductor lia_tia)
 RECORDS_RUN ?= build/records
 
 .PHONY: datasheet
 
 datasheet:
-	$(PYTHON) scripts/datasheet.py --chain $(CHAIN_RUN) --preamp $(PREAMP_RUN) \
+	$(PYTHON) scripts/datasheet.py --chain $(CHAIN_RUN) $(BLOCK_RUNS:%=--block %) \
 	  --plots $(PLOT_DIR) --records $(RECORDS_RUN) --output doc/datasheet.md
 
 # ----------------------------------------------------------------------------

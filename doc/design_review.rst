@@ -305,8 +305,10 @@ review. Figures named here come from the runs given in the last column.
      - A supply-valid detector with a timer restarted by it, built with the
        drawn bias (design notes, section 10). The ramp is met at ss_cold and
        ss_hot and not at tt, ff_cold and ff_hot, because the bench current
-       keeps moving vb after the pulse. Attempts are recorded in design
-       notes, sections 5.4, 10.4 and 10.13.
+       keeps moving vb after the pulse. A 1 ms ramp fails too, and the gain
+       reads high until the coupled nodes recover with the high-pass time
+       constant. Attempts are recorded in design notes, sections 5.4, 10.4
+       and 10.13.
      - startup_cases (row startup_slow_ramp, unmet, pending)
 
 7 Landed-design review

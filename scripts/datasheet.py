@@ -192,15 +192,41 @@ def margin(row, value):
     return min(margins) if margins else 0.0
 
 
+# the blocks' names in the datasheet's words
+BLOCK_NAMES = {
+    "lia_bias": "bias block",
+    "lia_preamp": "preamplifier",
+    "lia_highpass": "high-pass coupling",
+    "lia_transconductor": "transconductor",
+    "lia_tia": "tia",
+}
+
+
+def block_name(cell):
+    return BLOCK_NAMES.get(cell, cell)
+
+
+def drawn_cells(config):
+    return [cell.get("name") for cell in config["cells"] if cell.get("layout")]
+
+
+def chain_mark(config):
+    """What a transistor row of a chain configuration simulates."""
+    drawn = drawn_cells(config)
+    cells = config["library"].get("cells", [])
+    if drawn and set(cells) <= set(drawn):
+        return "transistors, every block extracted"
+    if drawn:
+        return "transistors, extracted " + join_words([block_name(cell) for cell in drawn])
+    return "transistors"
+
+
 def source_mark(config, row):
     if row["figure"].split(".")[0] == "model":
         return "model"
-    drawn = {cell.get("name") for cell in config["cells"] if cell.get("layout")}
     if config["kind"] == "analog":
         return "extracted" if config["library"].get("layout") else "schematic"
-    if "lia_preamp" in drawn:
-        return "transistors, extracted preamplifier"
-    return "transistors"
+    return chain_mark(config)
 
 
 def close(first, second):
@@ -733,6 +759,17 @@ def check_pins(root):
         raise DatasheetError(f"pin table {listed} differs from the ports of lia {ports}")
 
 
+def check_blocks(chain, blocks):
+    """One run of its own configuration for each block that the chain draws."""
+    drawn = drawn_cells(chain["config"])
+    names = [block["name"] for block in blocks]
+    if sorted(names) != sorted(drawn):
+        raise DatasheetError(f"block runs {names} are not one for each drawn block {drawn} "
+                             f"of configuration {chain['name']}")
+    order = chain["config"]["library"].get("cells", []) + drawn
+    blocks.sort(key=lambda block: order.index(block["name"]))
+
+
 def corner_table(config):
     lines = []
     for corner in config["corners"]:
@@ -758,20 +795,22 @@ def layout_table(run):
     return markdown_table(["Check", "Status", "Result"], lines, "lll")
 
 
+# {mark} stands for what the chain configuration simulates
 PLOTS = [
     ("gain_frequency.png", "5.1 Gain against frequency",
      "The chain gain from inp − inn to out − vcm is shown for codes 000 and 111 with bw at 0 "
-     "and 1, with the reference static, from the transistors with the extracted preamplifier "
-     "at tt (bench gain_sweep)."),
+     "and 1, with the reference static, at tt ({mark}, bench gain_sweep)."),
     ("noise_density.png", "5.2 Input-referred noise",
      "The input-referred noise density at the pins is computed by .noise with the reference "
-     "static and the source resistors noiseless, at tt (bench noise_sweep). Because ngspice "
+     "static and the source resistors noiseless, at tt ({mark}, bench noise_sweep). "
+     "Because ngspice "
      "has no periodic noise analysis, the noise with the reference running is an estimate "
      "from this curve."),
     ("highpass_vaj.png", "5.3 High-pass corner against vaj",
-     "The coupling corner is plotted against vaj at tt, ss_hot and ff_cold (bench "
-     "highpass_sweep). Points where ngspice found no DC operating point, so that the coupled "
-     "nodes sit more than 50 mV from vb, are left out."),
+     "The coupling corner is plotted against vaj at tt, ss_hot and ff_cold ({mark}, bench "
+     "highpass_sweep). Each sweep runs from 0.10 V in 20 mV steps to 0.64 V or to the first "
+     "corner below 0.1 Hz, whichever comes first, and a point whose coupled nodes sit more "
+     "than 50 mV from vb at the operating point would be left out."),
     ("linearity.png", "5.4 Averaged output against input amplitude",
      "The zero-subtracted low-pass output and the ideal 2·A·Vin/π are plotted against the pin "
      "amplitude for codes 000 and 111, from the model's long record "
@@ -782,11 +821,12 @@ PLOTS = [
 ]
 
 
-def plots_section(output_folder):
+def plots_section(output_folder, mark):
     parts = ["## 5 Plots", "",
              "Each plot names the configuration, bench and corner of the run behind it. "
              "The sweeps are run by `make plots`."]
     for file, title, sentence in PLOTS:
+        sentence = sentence.replace("{mark}", mark)
         parts += ["", f"### {title}", ""]
         if (output_folder / file).exists():
             parts += [sentence, "", f"![{title[4:]}]({file})"]
@@ -799,10 +839,10 @@ def plots_section(output_folder):
 # Document
 # ----------------------------------------------------------------------------
 
-def characteristics_section(chain, preamp):
+def characteristics_section(chain, blocks):
     limits_rows = [s for s in chain["rows"] if s["row"]["origin"].endswith(".limits.toml")]
     project_rows = [s for s in chain["rows"] if not s["row"]["origin"].endswith(".limits.toml")]
-    chain_notes, project_notes, preamp_notes = [], [], []
+    chain_notes, project_notes = [], []
 
     parts = [
         "## 4 Electrical characteristics",
@@ -812,8 +852,9 @@ def characteristics_section(chain, preamp):
         "sample that sets it, and the figure at tt. Where a row prints several figures at tt "
         "(two loops, two codes), the one nearest its limit is given. For rows judged on "
         "mismatch samples alone, the typical column gives the median of the samples. "
-        "The source column says what was simulated: the transistors of the chain with the "
-        "extracted preamplifier, the extracted preamplifier alone, or the Verilog-A model. "
+        "The source column says what was simulated: the chain's transistors with the "
+        "blocks named extracted from their layouts, a drawn block alone from its extracted "
+        "layout, or the Verilog-A model. "
         "Rows that the last run could not measure are printed as not measured, and rows on "
         "the pending list (signoff/pending) are marked open.",
         "",
@@ -838,33 +879,36 @@ def characteristics_section(chain, preamp):
         parts += ["", notes_text(project_notes)]
     parts += [
         "",
-        "### 4.3 Drawn preamplifier",
+        "### 4.3 Drawn blocks",
         "",
-        f"The drawn preamplifier is judged alone in its own configuration, from the run of "
-        f"{run_sentence(preamp)}.",
-        "",
-        characteristics_table(preamp["rows"], preamp_notes),
+        "Each drawn block is judged alone from its extracted layout in a configuration of its "
+        "own, with the layout checks of the same run.",
     ]
-    if preamp_notes:
-        parts += ["", notes_text(preamp_notes)]
-    parts += [
-        "",
-        "The layout checks of the same run are listed below.",
-        "",
-        layout_table(preamp),
-    ]
+    for index, block in enumerate(blocks, 1):
+        block_notes = []
+        parts += [
+            "",
+            f"#### 4.3.{index} {block_name(block['name']).capitalize()}",
+            "",
+            f"From the run of {run_sentence(block)}.",
+            "",
+            characteristics_table(block["rows"], block_notes),
+        ]
+        if block_notes:
+            parts += ["", notes_text(block_notes)]
+        parts += ["", layout_table(block)]
     return "\n".join(parts)
 
 
-def document(chain, preamp, gain_run, output_folder, reserve_run=None):
+def document(chain, blocks, gain_run, output_folder, reserve_run=None):
     pin_rows = [list(pin) for pin in PINS]
     condition_rows = [list(condition) for condition in CONDITIONS]
     return "\n".join([
         "# SAIL lock-in amplifier datasheet",
         "",
         "> Generated by scripts/datasheet.py (`make datasheet`) and not to be edited by hand. "
-        f"Runs: {run_sentence(chain)}; {run_sentence(preamp)}. Plot runs are named in "
-        "section 5.",
+        f"Runs: {'; '.join(run_sentence(run) for run in [chain] + blocks)}. Plot runs are "
+        "named in section 5.",
         "",
         "## 1 Description",
         "",
@@ -906,9 +950,9 @@ def document(chain, preamp, gain_run, output_folder, reserve_run=None):
         "",
         corner_table(chain["config"]),
         "",
-        characteristics_section(chain, preamp),
+        characteristics_section(chain, blocks),
         "",
-        plots_section(output_folder),
+        plots_section(output_folder, chain_mark(chain["config"])),
         "",
         comparison_section(chain, gain_run, reserve_run),
         "",
@@ -919,8 +963,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the datasheet from sign-off runs.")
     parser.add_argument("--chain", type=Path, default=Path("build/signoff/lia"),
                         help="run folder of signoff/lia.toml")
-    parser.add_argument("--preamp", type=Path, default=Path("build/signoff/lia_preamp"),
-                        help="run folder of signoff/lia_preamp.toml")
+    parser.add_argument("--block", type=Path, action="append", default=[],
+                        help="run folder of a drawn block's configuration, once for each "
+                             "block that the chain configuration draws")
     parser.add_argument("--plots", type=Path, default=Path("build/plots"),
                         help="folder of the plot runs")
     parser.add_argument("--records", type=Path, default=Path("build/records"),
@@ -934,10 +979,11 @@ def main(argv=None):
         pending = read_pending(root / "signoff" / "pending")
         check_pins(root)
         chain = load_run(arguments.chain, root, pending)
-        preamp = load_run(arguments.preamp, root, pending)
+        blocks = [load_run(folder, root, pending) for folder in arguments.block]
+        check_blocks(chain, blocks)
         gain_run = plot_run(arguments.plots, "gain_sweep", "tt")
         reserve_run = reserve_record(arguments.records)
-        text = document(chain, preamp, gain_run, arguments.output.parent, reserve_run)
+        text = document(chain, blocks, gain_run, arguments.output.parent, reserve_run)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

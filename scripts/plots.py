@@ -12,11 +12,18 @@ from pathlib import Path
 import matplotlib.pyplot as plt
 import numpy as np
 
-CONFIG = "lia_plots"
-SOURCE = "transistors, extracted preamplifier"
+# what the sweeps simulate is read from their configuration, as the datasheet reads it
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from datasheet import DatasheetError, chain_mark, load_config  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
 LINEARITY_HEADER = ["code", "vin_v", "output_v", "ideal_v", "error_pct"]
 OFFSET_LIMIT_MV = 50
 VAJ_NOMINAL = 0.42
+
+
+# the sweeps' configuration: its name and what it simulates, set by main
+CONFIG = {}
 
 
 class PlotError(Exception):
@@ -54,8 +61,8 @@ def read_sweep(path, names):
 
 
 def run_note(bench, corners, path):
-    return (f"Configuration {CONFIG}, bench {bench}, corner {corners}, {SOURCE}; "
-            f"run of {file_time(path)} (file time)")
+    return (f"Configuration {CONFIG['name']}, bench {bench}, corner {corners}, "
+            f"{CONFIG['source']}; run of {file_time(path)} (file time)")
 
 
 def new_figure():
@@ -201,8 +208,16 @@ def main(argv=None):
     parser.add_argument("--linearity", type=Path,
                         default=Path("build/records/linearity.csv"))
     parser.add_argument("--output", type=Path, default=Path("doc"))
+    parser.add_argument("--config", type=Path, default=Path("plots/lia_plots.toml"),
+                        help="configuration of the sweeps, relative to the project root")
     parser.add_argument("--highpass-corners", nargs="+", default=["tt", "ss_hot", "ff_cold"])
     arguments = parser.parse_args(argv)
+    try:
+        config = load_config(ROOT / arguments.config, ROOT)
+    except DatasheetError as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    CONFIG.update(name=arguments.config.stem, source=chain_mark(config))
 
     # every plot is tried, and any failure fails the whole command
     failures = []

@@ -79,7 +79,7 @@ CHAIN = """
 include = "signoff/lia.limits.toml"
 
 [library]
-cells = ["lia_preamp"]
+cells = ["lia_preamp", "lia_tia"]
 schematic = "cells/{cell}.spice"
 
 [[cell]]
@@ -195,7 +195,7 @@ def generate(base):
     output = base / "doc" / "datasheet.md"
     output.parent.mkdir(exist_ok=True)
     code = datasheet.main(["--root", str(base / "project"), "--chain", str(base / "runs" / "lia"),
-                           "--preamp", str(base / "runs" / "lia_preamp"),
+                           "--block", str(base / "runs" / "lia_preamp"),
                            "--plots", str(base / "plots"), "--records", str(base / "records"),
                            "--output", str(output)])
     return code, output
@@ -344,9 +344,37 @@ def test_missing_report_exits_nonzero(project):
     (project / "runs" / "lia_preamp" / "report.json").unlink()
     result = subprocess.run(
         [sys.executable, str(SCRIPT), "--root", str(project / "project"),
-         "--chain", str(project / "runs" / "lia"), "--preamp", str(project / "runs" / "lia_preamp"),
+         "--chain", str(project / "runs" / "lia"), "--block", str(project / "runs" / "lia_preamp"),
          "--output", str(project / "datasheet.md")],
         capture_output=True, text=True)
     assert result.returncode != 0
     assert "report.json" in result.stderr
     assert not (project / "datasheet.md").exists()
+
+
+def test_every_block_drawn_is_named_so(project):
+    chain = project / "project" / "signoff" / "lia.toml"
+    chain.write_text(chain.read_text().replace('cells = ["lia_preamp", "lia_tia"]',
+                                               'cells = ["lia_preamp"]'))
+    code, output = generate(project)
+    assert code == 0
+    text = output.read_text()
+    assert table_row(text, "gain_000")[-1] == "transistors, every block extracted"
+    assert "at tt (transistors, every block extracted, bench gain_sweep)" in text
+
+
+def test_a_drawn_block_without_its_run_fails(project):
+    chain = project / "project" / "signoff" / "lia.toml"
+    chain.write_text(chain.read_text() + '\n[[cell]]\nname   = "lia_tia"\n'
+                     'layout = "build/layout/lia_tia.gds"\n')
+    code, output = generate(project)
+    assert code != 0
+    assert not output.exists()
+
+
+def test_block_sections_name_their_runs(project):
+    code, output = generate(project)
+    assert code == 0
+    text = output.read_text()
+    assert "#### 4.3.1 Preamplifier" in text
+    assert "`signoff run signoff/lia_preamp.toml`" in text

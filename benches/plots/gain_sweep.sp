@@ -14,13 +14,16 @@ let vsup = v(vdd)
 set vsupply = $&vsup
 destroy all
 
+* each sweep solves its operating point on a freshly parsed circuit, so
+* every alter is applied after the reset
 foreach bw 1 0
-  if $bw = 1
-    alter vbws dc = $vsupply
-  else
-    alter vbws dc = 0
-  end
   foreach code 000 111
+    reset
+    if $bw = 1
+      alter vbws dc = $vsupply
+    else
+      alter vbws dc = 0
+    end
     if $code = 111
       set level = $vsupply
     else

@@ -1,4 +1,4 @@
-* highpass_sweep: coupling corner in the chain against vaj, 0.10 to 0.64 V
+* highpass_sweep: coupling corner in the chain against vaj, from 0.10 V in 20 mV steps to the first corner below 0.1 Hz or 0.64 V
 * ============================================================================
 * highpass_sweep.sp  High-pass corner against vaj
 * ============================================================================
@@ -6,25 +6,34 @@
 .include ../../cells/lia.spice
 .include ../include/chain.inc
 
+* Near the sweep's end the coupled nodes' DC level is set by the pseudo-
+* resistors' leakage alone, and at ff_cold ngspice's default 100 Newton
+* iterations a step found no operating point at vaj = 0.50 V; 1000 found it.
+.options itl1=1000
+
 .control
 save xdut.pre_p xdut.pre_n xdut.gm_p xdut.gm_n xdut.vb vdd xdut.settle
 let steps = 28
 let sweep_vaj = vector(steps)
 let sweep_f_hp = vector(steps)
 let sweep_offset = vector(steps)
+let points = 0
 let step = 0
 while step < steps
   let v_now = 0.10 + 0.02 * step
-  alter vajs dc = $&v_now
 
-  * Above about 0.65 V at tt ngspice finds no DC operating point and the
-  * coupled nodes start far from vb, so their offset goes to the file too.
+  * Each operating point is solved on a freshly parsed circuit, the op's and
+  * the ac's alike.
+  reset
+  alter vajs dc = $&v_now
   op
 .include ../include/op_check.ctl
   let offset_now = 1e3 * (v(xdut.gm_p) - v(xdut.vb))
   set offset_now = $&offset_now
   destroy all
 
+  reset
+  alter vajs dc = $&v_now
   ac dec 10 1u 10k
   let h = db((v(xdut.gm_p) - v(xdut.gm_n)) / (v(xdut.pre_p) - v(xdut.pre_n)))
   let h3 = h - h[length(h) - 1]
@@ -32,15 +41,32 @@ while step < steps
   let sweep_vaj[step] = v_now
   let sweep_f_hp[step] = f_now
   let sweep_offset[step] = $offset_now
+  set f_hp_now = $&f_now
   destroy all
-  let step = step + 1
+  let points = step + 1
+
+  * A corner below 0.1 Hz settles over seconds, outside any use of the
+  * coupling, so the sweep ends at the first one.
+  if $f_hp_now < 0.1
+    let step = steps
+  else
+    let step = step + 1
+  end
 end
 
-* table
+* table of the points run
 setplot new
-let vaj_v = const.sweep_vaj
-let f_hp_hz = const.sweep_f_hp
-let offset_mv = const.sweep_offset
+let n = const.points
+let vaj_v = vector(n)
+let f_hp_hz = vector(n)
+let offset_mv = vector(n)
+let i = 0
+while i < n
+  let vaj_v[i] = const.sweep_vaj[i]
+  let f_hp_hz[i] = const.sweep_f_hp[i]
+  let offset_mv[i] = const.sweep_offset[i]
+  let i = i + 1
+end
 setscale vaj_v
 set wr_singlescale
 set wr_vecnames

@@ -13,11 +13,14 @@ op
 destroy all
 
 * inoise is referred to vexc, so it is scaled by the divider's ratio to the
-* pins at every point. Both sweeps use the same points.
+* pins at every point. Both sweeps use the same points, and each solves its
+* operating point on a freshly parsed circuit.
+reset
 ac dec 10 10 1meg
 let ratio = mag(v(inp) - v(inn))
 set ac_plot = $curplot
 
+reset
 noise v(out, vcm) vexc dec 10 10 1meg
 setplot noise1
 let vn_nv = inoise_spectrum * {$ac_plot}.ratio * 1e9
