@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+CELL_BORDER = re.compile(r"(?<!\\)\|")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 UNITS = {"us": "µs", "uW": "µW", "deg": "°"}
 NOT_MEASURED = "not measured"
@@ -102,7 +103,9 @@ def read_table(path):
         lines = path.read_text().splitlines()
     except FileNotFoundError:
         raise DatasheetError(f"{path}: missing") from None
-    cells = [[cell.strip() for cell in line.strip().strip("|").split("|")]
+    # a cell may hold a pipe written as \|
+    cells = [[cell.strip().replace("\\|", "|")
+              for cell in CELL_BORDER.split(line.strip()[1:-1])]
              for line in lines if line.startswith("|")]
     if not cells or cells[0] != TABLE_HEADER:
         raise DatasheetError(f"{path}: header is not the sign-off table's")
@@ -320,6 +323,9 @@ def limit_text(row):
 
 
 def markdown_table(headers, rows, align):
+    # a pipe inside a cell is written as \| so that it does not end the cell
+    headers = [str(cell).replace("|", "\\|") for cell in headers]
+    rows = [[str(cell).replace("|", "\\|") for cell in row] for row in rows]
     widths = [max(len(str(cell)) for cell in column) for column in zip(headers, *rows)]
 
     def line(cells):

@@ -378,3 +378,18 @@ def test_block_sections_name_their_runs(project):
     text = output.read_text()
     assert "#### 4.3.1 Preamplifier" in text
     assert "`signoff run signoff/lia_preamp.toml`" in text
+
+
+def test_pipe_inside_a_row_name(project):
+    name = "Droop, 100 (1 - |Rt(100k)|/|Rt(1k)|)"
+    limits = project / "project" / "signoff" / "lia_preamp.limits.toml"
+    limits.write_text(limits.read_text().replace('about  = "Preamplifier noise"',
+                                                 f'about  = "{name}"'))
+    table = project / "runs" / "lia_preamp" / "spec" / "table.md"
+    table.write_text(table.read_text().replace("Preamplifier noise",
+                                               name.replace("|", "\\|")))
+    code, output = generate(project)
+    assert code == 0
+    row = table_row(output.read_text().replace("\\|", "/"), "preamp_noise_10k")
+    assert row[1] == name.replace("|", "/")
+    assert row[2:7] == ["10 nV/rtHz", "tt", "10 nV/rtHz", "12 nV/rtHz", "ss_hot"]
