@@ -23,7 +23,10 @@ while step < steps
   let v_now = 0.10 + 0.02 * step
 
   * Each operating point is solved on a freshly parsed circuit, the op's and
-  * the ac's alike.
+  * the ac's alike. The point's values are cleared first, so that a failed
+  * analysis cannot leave the last point's in the table.
+  unset offset_now
+  unset f_hp_now
   reset
   alter vajs dc = $&v_now
   op
